@@ -1,0 +1,40 @@
+# Receive front-end: `make` runs the chain at tt, `make test` runs what CI runs.
+SHELL := /bin/bash
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all chain test pytest signoff tools deps
+
+all: chain
+
+tools:
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (the IHP SG13G2 kit lives under it)"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH; it is the project's sign-off tool"; exit 1; }
+
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+chain: tools deps
+	@mkdir -p build
+	signoff sim signoff/rx.toml chain --corner tt --samples 0 | tee build/chain_tt.log
+	@grep -E "cg_db|lo_rejection_db|power_mw" build/chain_tt.log || { echo "error: the chain printed no figures"; exit 1; }
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: tools
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q "SIGNOFF \(PASS\|OPEN\)" || exit 1; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+	@echo "== signoff/pending (figures not met yet, parts not built yet)"
+	@cat signoff/pending
+
+test: tools deps pytest signoff

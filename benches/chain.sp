@@ -1,0 +1,295 @@
+chain: 17.21 GHz and 8.61 GHz through the I channel to a 10 MHz IF
+.include cells/rx_ichannel.spice
+
+* -50 dBm available is 2 mV peak EMF; 0 dBm LO is 0.316 V peak per pin from 25 ohm
+.param arf=2m frf=17.21g fimage=8.61g alo=0.316 flo=8.6g
+
+* supplies, one sense source a pin
+vbias_pin vcc_bias 0 {vdd}
+vlna_pin vcc_lna 0 {vdd}
+vlo_pin vcc_lo 0 {vdd}
+vmix_pin vcc_mix 0 {vdd}
+vtia_pin vcc_tia 0 {vdd}
+vdig_pin vdig 0 {vdig}
+
+* pd held low by the logic
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+* antenna port and bench balun, off chip
+vrf rf_emf 0 dc 0 sin(0 {arf} {frf})
+rrf rf_emf rf_in 50
+vlop lo_emf_p 0 dc 0 sin(0 {alo} {flo})
+vlon lo_emf_n 0 dc 0 sin(0 {-alo} {flo})
+rlop lo_emf_p lo_p 25
+rlon lo_emf_n lo_n 25
+
+xdut vcc_bias vcc_lna vcc_lo vcc_mix vcc_tia 0 vdig pd rf_in lo_p lo_n if_p if_n rx_ichannel
+
+* IF load, 10 kohm and 2 pF a side
+xrload if_p if_n 0 rppd w=0.5u l=19u b=0
+xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
+xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+save v(vcc_bias) v(vdig) v(if_p) v(if_n) i(vbias_pin) i(vlna_pin) i(vlo_pin) i(vmix_pin) i(vtia_pin) i(vdig_pin)
+save v(xdut.xcore.lo0) v(xdut.xcore.lo90) v(xdut.xcore.lo180) v(xdut.xcore.lo270)
+* probes begin: control-save
+save v(if_n) v(if_p) v(pd) v(vcc_bias) v(vcc_lna) v(vcc_lo) v(vcc_mix) v(vcc_tia) v(vdig)
+save v(xdut.ib_lna) v(xdut.ib_lo) v(xdut.ib_mix) v(xdut.ib_tia) v(xdut.lob_n) v(xdut.lob_p)
+save v(xdut.quad_n) v(xdut.quad_p) v(xdut.rf) v(xdut.xbias.ca) v(xdut.xbias.eb) v(xdut.xbias.ed)
+save v(xdut.xbias.na) v(xdut.xbias.nb) v(xdut.xbias.no1) v(xdut.xbias.no2) v(xdut.xbias.no3)
+save v(xdut.xbias.no4) v(xdut.xbias.ns) v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pg)
+save v(xdut.xbias.pk) v(xdut.xbias.pkl) v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias)
+save v(xdut.xcore.xmix.bleed) v(xdut.xcore.xmix.csink) v(xdut.xcore.xmix.egm)
+save v(xdut.xcore.xmix.eref) v(xdut.xcore.xmix.esink) v(xdut.xcore.xmix.pgate)
+save v(xdut.xcore.xmix.rsw) v(xdut.xcore.xmix.x) v(xdut.xcore.xmix.xrep) v(xdut.xlna.b2)
+save v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1)
+save v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2)
+save v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2)
+save v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.bias) v(xdut.xtia.xamp.c5)
+save v(xdut.xtia.xamp.c6) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw)
+save v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p) v(xdut.xtia.xamp.gate)
+save v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror) v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref)
+save v(xdut.xtia.xamp.vsw)
+* probes end
+
+* wanted tone
+tran 2p 130n 25n 2p
+let ifout = v(if_p) - v(if_n)
+wrdata if_rf.txt ifout
+
+meas tran icc_bias avg i(vbias_pin) from=30n to=130n
+meas tran icc_lna avg i(vlna_pin) from=30n to=130n
+meas tran icc_lo avg i(vlo_pin) from=30n to=130n
+meas tran icc_mix avg i(vmix_pin) from=30n to=130n
+meas tran icc_tia avg i(vtia_pin) from=30n to=130n
+meas tran idig avg i(vdig_pin) from=30n to=130n
+let vsupply = mean(v(vcc_bias))
+let vlogic = mean(v(vdig))
+let power = -1e3*(vsupply*(icc_bias + icc_lna + icc_lo + icc_mix + icc_tia) + vlogic*idig)
+echo "power_mw = $&power"
+echo "icc_ma = $&icc_bias $&icc_lna $&icc_lo $&icc_mix $&icc_tia"
+
+* LO amplitude at the quad bases
+let lo0 = (vecmax(v(xdut.xcore.lo0)) - vecmin(v(xdut.xcore.lo0)))/2
+let lo90 = (vecmax(v(xdut.xcore.lo90)) - vecmin(v(xdut.xcore.lo90)))/2
+let lo180 = (vecmax(v(xdut.xcore.lo180)) - vecmin(v(xdut.xcore.lo180)))/2
+let lo270 = (vecmax(v(xdut.xcore.lo270)) - vecmin(v(xdut.xcore.lo270)))/2
+compose loamps values $&lo0 $&lo90 $&lo180 $&lo270
+let lomin = vecmin(loamps)
+echo "lo_amp_min_v = $&lomin"
+
+* device voltages, on the wanted-tone run only
+* The image run differs by one -50 dBm tone, so it cannot move a device voltage.
+define mx(a, b) (a + b + abs(a - b)) / 2
+* probes begin: hbt
+let vce = 0 * time
+let vce = mx(vce, abs(v(xdut.xbias.pg)-v(xdut.xbias.ed)))
+let vce = mx(vce, abs(v(xdut.xbias.ca)))
+let vce = mx(vce, abs(v(xdut.xbias.vb)-v(xdut.xbias.eb)))
+let vce = mx(vce, abs(v(xdut.ib_lna)-v(xdut.xlna.ed)))
+let vce = mx(vce, abs(v(xdut.xlna.c1)-v(xdut.xlna.e1)))
+let vce = mx(vce, abs(v(xdut.rf)-v(xdut.xlna.c1)))
+let vce = mx(vce, abs(v(xdut.xlna.p1)-v(xdut.xlna.e4)))
+let vce = mx(vce, abs(v(xdut.xlna.n1)))
+let vce = mx(vce, abs(v(xdut.xlo.c_p)-v(xdut.lob_p)))
+let vce = mx(vce, abs(v(xdut.xlo.c_n)-v(xdut.lob_n)))
+let vce = mx(vce, abs(v(xdut.lob_p)-v(xdut.xlo.ecs_p)))
+let vce = mx(vce, abs(v(xdut.lob_n)-v(xdut.xlo.ecs_n)))
+let vce = mx(vce, abs(v(xdut.ib_lo)-v(xdut.xlo.eref)))
+let vce = mx(vce, abs(v(xdut.xlo.cs1)-v(xdut.xlo.es1)))
+let vce = mx(vce, abs(v(xdut.xlo.pgate)-v(xdut.xlo.cs1)))
+let vce = mx(vce, abs(v(xdut.xlo.vlob)-v(xdut.xlo.cs2)))
+let vce = mx(vce, abs(v(xdut.xlo.cs2)-v(xdut.xlo.es2)))
+let vce = mx(vce, abs(v(xdut.ib_mix)-v(xdut.xcore.xmix.eref)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix.x)-v(xdut.xcore.xmix.egm)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix.csink)-v(xdut.xcore.xmix.esink)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix.pgate)-v(xdut.xcore.xmix.csink)))
+let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix.x)))
+let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix.x)))
+let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix.x)))
+let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix.x)))
+let vce = mx(vce, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix.xrep)))
+let vce = mx(vce, abs(v(vcc_mix)-v(xdut.xcore.vbias)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.load)-v(xdut.xtia.xamp.cascode)))
+let vce = mx(vce, abs(v(if_p)-v(xdut.xtia.xamp.tail)))
+let vce = mx(vce, abs(v(if_n)-v(xdut.xtia.xamp.tail)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.diode)-v(xdut.xtia.xamp.dsw)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.c5)-v(xdut.xtia.xamp.error_p)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.c6)-v(xdut.xtia.xamp.error_n)))
+* probes end
+let vce_max = vecmax(vce)
+* probes begin: mos
+let vmos = 0 * time
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
+let vmos = mx(vmos, abs(v(pd)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)-v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ns)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.na)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.na)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)-v(xdut.xbias.na)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.na)))
+let vmos = mx(vmos, abs(v(xdut.xbias.nb)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.nb)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.vb)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.xbias.vb)-v(xdut.xbias.nb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.nb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no1)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no1)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.ib_lna)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.ib_lna)-v(xdut.xbias.no1)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no1)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no2)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no2)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.ib_lo)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.ib_lo)-v(xdut.xbias.no2)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no2)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no3)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no3)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.ib_mix)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.ib_mix)-v(xdut.xbias.no3)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no3)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no4)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no4)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.ib_tia)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.ib_tia)-v(xdut.xbias.no4)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no4)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.st)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.vb)-v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.vb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)-v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(xdut.xlna.p1)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)))
+let vmos = mx(vmos, abs(v(vdig)-v(xdut.xlna.p1)))
+let vmos = mx(vmos, abs(v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p1)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
+let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(xdut.xlna.p2)))
+let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(vcc_lna)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
+let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.p1)))
+let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.b2)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p1)-v(xdut.xlna.b2)))
+let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
+let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(xdut.xlo.pgate)))
+let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(vcc_lo)))
+let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix.bleed)-v(xdut.xcore.xmix.pgate)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix.bleed)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix.pgate)))
+let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix.rsw)-v(xdut.ib_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix.rsw)))
+let vmos = mx(vmos, abs(v(xdut.ib_mix)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.cascode)-v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.cascode)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.tail)-v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.tail)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(if_p)-v(xdut.xtia.xamp.load)))
+let vmos = mx(vmos, abs(v(if_p)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(if_n)-v(xdut.xtia.xamp.load)))
+let vmos = mx(vmos, abs(v(if_n)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.vref)-v(xdut.xtia.xamp.load)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.vref)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.dsw)-v(xdut.xtia.xamp.vsw)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.dsw)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.vsw)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_p)-v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_p)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_n)-v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_n)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.mirror)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.mirror)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.mirror)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.quad_p)-v(xdut.xtia.xamp.gate)))
+let vmos = mx(vmos, abs(v(xdut.quad_p)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.quad_n)-v(xdut.xtia.xamp.gate)))
+let vmos = mx(vmos, abs(v(xdut.quad_n)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
+* probes end
+let mos_max = vecmax(vmos)
+echo "vce_max_v = $&vce_max"
+echo "mos_v_max = $&mos_max"
+
+* image tone at LO plus 10 MHz
+alter @vrf[sin] = [ 0 2m 8.61g ]
+tran 2p 130n 25n 2p
+let ifout = v(if_p) - v(if_n)
+wrdata if_lo.txt ifout
+.endc
+.end

@@ -1,0 +1,71 @@
+lna: noise figure and input match of the LNA loaded by the mixer core
+.include cells/rx_ichannel.spice
+
+* supplies, one source a pin
+vbias_pin vcc_bias 0 {vdd}
+vlna_pin vcc_lna 0 {vdd}
+vlo_pin vcc_lo 0 {vdd}
+vmix_pin vcc_mix 0 {vdd}
+vtia_pin vcc_tia 0 {vdd}
+vdig_pin vdig 0 {vdig}
+
+* pd held low by the logic
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+* LO off, bench balun
+rlop lo_p 0 25
+rlon lo_n 0 25
+
+* antenna port
+* The source resistor is kept noiseless so that NF is taken against a 290 K source at every
+* temperature, not against the hot or cold bench resistor.
+vrf rf_emf 0 dc 0 ac 1
+rrf rf_emf rf_in 50 noisy=0
+
+xdut vcc_bias vcc_lna vcc_lo vcc_mix vcc_tia 0 vdig pd rf_in lo_p lo_n if_p if_n rx_ichannel
+
+* IF load, 10 kohm and 2 pF a side
+xrload if_p if_n 0 rppd w=0.5u l=19u b=0
+xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
+xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
+
+* The whole receiver's operating point fails at -20 C without a small gmin and node shunts
+.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10
+
+.control
+set num_threads=1
+save v(rf_in) v(xdut.rf) i(vlna_pin)
+
+* operating point
+op
+let ilna = -i(vlna_pin)
+if ilna < 1.5e-3 or ilna > 6e-3
+  echo "error: LNA supply current $&ilna A is off its bias, no figures"
+  quit 1
+end
+
+* input match and gain, 10 MHz steps from a 1 V source EMF
+ac lin 21 17.1g 17.3g
+let s11 = db(2*v(rf_in) - 1)
+let gain = db(v(xdut.rf)/0.5)
+meas ac s11_worst max s11
+meas ac gain_at find gain at=17.21g
+
+echo "s11_max_db = $&s11_worst"
+echo "gain_db = $&gain_at"
+
+* noise figure at 17.2 GHz, the middle point
+* .noise needs its vectors saved, so the save list above is widened first.
+save all
+noise v(xdut.rf) vrf lin 3 17.19g 17.21g
+setplot noise1
+let nf = 10*log10(1 + inoise_spectrum[1]^2/(4*1.380649e-23*290*50))
+let fnoise = frequency[1]
+if abs(fnoise - 17.2e9) > 1e6
+  echo "error: noise point at $&fnoise Hz, no figure"
+  quit 1
+end
+echo "nf_db = $&nf"
+.endc
+.end

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete
+cases through it at the worst corner. The table keeps each finding that held,
+in the terms of this design, with the fix and what now covers it. Cases
+R1 to R4 came from a second reading of the plan and were checked against
+the first transistor circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - In standby a device carrying only leakage has a VBE of 0.1 to 0.3 V
+       at 85 C. With the cascode base pulled to vcc, Q1 of the LNA sees
+       1.58 to 1.79 V, the transconductor sees 1.89 V through the bleed
+       resistors, and a core HBT under a diode-connected PMOS sits near
+       vcc. All exceed 1.5 V.
+     - serious
+     - vdig is the standby hold level. Upper stack bases go to vdig through
+       100 kohm, grounded-emitter bases go to ground, the bleed path is a
+       PMOS mirror output that turns off with its reference, and sinks
+       under diode-connected PMOS are cascoded at vdig.
+     - hbt_vce_standby at every corner (power testbench)
+   * - DR2
+     - With no start-up both starts end at leakage, so startup_ratio is
+       about 1.00 and settle_us about 0, and the bias rows pass on a dead
+       core.
+     - serious
+     - The power testbench prints no settling or start-up figure when the
+       core current after either start is below half of ΔVBE/R, and takes
+       the final value after five time constants of the slowest filter.
+     - bias_startup at every corner, and the planted start-up fault
+   * - DR3
+     - 0 dBm from 50 ohm gives each LO pin at most 0.316 V peak, so about
+       0.076 V reaches each quad base instead of 0.12 V, which costs about
+       3.5 dB of gain at 85 C.
+     - serious
+     - A series coil and shunt capacitor step each LO pin up to about
+       0.34 V peak at the follower base, and the polyphase filter uses
+       600 ohm resistors with the quad bases and LO lines counted as load.
+     - conversion_gain at every corner and the project row lo_amplitude
+       (chain testbench, 0.12 V peak or more at each quad base)
+   * - DR4
+     - A fixed quad base bias of 1.25 V puts X at 0.36 V with the LO off
+       at the slow corner, where the transconductor saturates.
+     - moderate
+     - A replica diode over a PTAT resistor drop sets the quad base so that
+       X sits near 0.65 V with the LO off. The TIA holds the quad
+       collectors near 1.2 V.
+     - project row transconductor_vce (power testbench, 0.4 V or more)
+   * - DR5
+     - PMOS mirror outputs see 1.6 to 1.89 V from gate to drain in standby
+       because the HBT inputs they feed fall to their leakage VBE.
+     - moderate
+     - Every sourced bias line is cascoded so that no sg13_lv device holds
+       more than 1.65 V between two terminals, enabled or in standby.
+     - project row mos_voltage (power and chain testbenches)
+   * - DR6
+     - The LNA cascode nears breakdown at moderate inputs: with Q2 at
+       1.29 V at the fast corner, an input of -26 dBm takes it to 1.45 V.
+     - moderate
+     - The cascode base is driven from a low impedance, one VBE plus 0.7 V
+       above ground, so Q2 stays at 1.2 V or less at 1.89 V.
+     - not run yet: the -30 dBm run at the fast corner and at 1.89 V and
+       -20 C is outside CI and has not been made
+   * - DR7
+     - The rejection budget ignored the rise of the LNA input stage and the
+       transconductor's gain at 8.61 GHz, about 7 dB.
+     - moderate
+     - A series-C, shunt-R high-pass at the transconductor base, and a
+       trap at 8.6 GHz in the LNA tank.
+     - lo_rejection at every corner, lo_rejection_mismatch over eight
+       samples
+   * - DR8
+     - The CI time was never measured. The plan allowed 1.1 ms for each of
+       about 160,000 time points of a chain run.
+     - moderate
+     - The chain deck was timed on its first run and shortened to 25 ns of
+       settling and one IF period.
+     - CPU time of each testbench in the README's results table

@@ -1,0 +1,3 @@
+# pd drives one PMOS gate
+
+The start-up has to be active with pd low and off in standby, and its pull-up must not draw current in standby. That needs the complement of pd, and an NMOS-only inverter either draws static current in standby or has no defined high level. The cell therefore contains a CMOS inverter on vdig (xmi1p and xmi1n), so pd drives the gate of one PMOS whose source is vdig, against the plan's rule that pd drives NMOS gates only. The PMOS is off as long as the pd high level is within a threshold of vdig. If pd comes from a different 1.2 V domain, that must be checked.
