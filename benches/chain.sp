@@ -1,5 +1,6 @@
 chain: 17.21 GHz and 8.61 GHz through the I channel to a 10 MHz IF
 .include cells/rx_ichannel.spice
+.include benches/rx_nodeset.inc
 
 * -50 dBm available is 2 mV peak EMF; 0 dBm LO is 0.316 V peak per pin from 25 ohm
 .param arf=2m frf=17.21g fimage=8.61g alo=0.316 flo=8.6g
@@ -31,7 +32,8 @@ xrload if_p if_n 0 rppd w=0.5u l=19u b=0
 xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
-.options method=gear reltol=1e-4
+* the receiver operating point at 85 C needs a small gmin and node shunts
+.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10
 
 .control
 set num_threads=1
@@ -72,11 +74,16 @@ meas tran icc_lo avg i(vlo_pin) from=30n to=130n
 meas tran icc_mix avg i(vmix_pin) from=30n to=130n
 meas tran icc_tia avg i(vtia_pin) from=30n to=130n
 meas tran idig avg i(vdig_pin) from=30n to=130n
+* a dead bias core would pass the device rows, so nothing is printed without it
+if icc_bias > -0.2m
+  echo "error: bias cell draws $&icc_bias A, the receiver is not biased"
+  quit 1
+end
+
 let vsupply = mean(v(vcc_bias))
 let vlogic = mean(v(vdig))
 let power = -1e3*(vsupply*(icc_bias + icc_lna + icc_lo + icc_mix + icc_tia) + vlogic*idig)
 echo "power_mw = $&power"
-echo "icc_ma = $&icc_bias $&icc_lna $&icc_lo $&icc_mix $&icc_tia"
 
 * LO amplitude at the quad bases
 let lo0 = (vecmax(v(xdut.xcore.lo0)) - vecmin(v(xdut.xcore.lo0)))/2
@@ -99,6 +106,7 @@ let vce = mx(vce, abs(v(xdut.ib_lna)-v(xdut.xlna.ed)))
 let vce = mx(vce, abs(v(xdut.xlna.c1)-v(xdut.xlna.e1)))
 let vce = mx(vce, abs(v(xdut.rf)-v(xdut.xlna.c1)))
 let vce = mx(vce, abs(v(xdut.xlna.p1)-v(xdut.xlna.e4)))
+let vce = mx(vce, abs(v(xdut.xlna.p2)-v(xdut.xlna.p1)))
 let vce = mx(vce, abs(v(xdut.xlna.n1)))
 let vce = mx(vce, abs(v(xdut.xlo.c_p)-v(xdut.lob_p)))
 let vce = mx(vce, abs(v(xdut.xlo.c_n)-v(xdut.lob_n)))
@@ -218,19 +226,13 @@ let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pdd)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(xdut.xlna.p1)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p2)))
-let vmos = mx(vmos, abs(v(vdig)-v(xdut.xlna.p1)))
-let vmos = mx(vmos, abs(v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p1)))
 let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
 let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(xdut.xlna.p2)))
 let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(vcc_lna)))
 let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
-let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.p1)))
+let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.p2)))
 let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.b2)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p1)-v(xdut.xlna.b2)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(xdut.xlna.b2)))
 let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
 let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(xdut.xlo.pgate)))
 let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(vcc_lo)))

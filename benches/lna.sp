@@ -1,5 +1,6 @@
 lna: noise figure and input match of the LNA loaded by the mixer core
 .include cells/rx_ichannel.spice
+.include benches/rx_nodeset.inc
 
 * supplies, one source a pin
 vbias_pin vcc_bias 0 {vdd}
@@ -30,8 +31,12 @@ xrload if_p if_n 0 rppd w=0.5u l=19u b=0
 xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
-* The whole receiver's operating point fails at -20 C without a small gmin and node shunts
 .options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10
+
+* start the LNA bias near its solution
+* Without these hints the whole receiver's operating point failed at some temperatures.
+.nodeset v(xdut.xlna.b1)=0.84 v(xdut.xlna.b2)=1.5 v(xdut.xlna.c1)=0.65
+.nodeset v(xdut.xlna.p1)=0.75 v(xdut.xlna.p2)=0.95 v(xdut.xlna.n0)=1.4 v(xdut.xlna.n1)=0.8
 
 .control
 set num_threads=1
@@ -49,8 +54,13 @@ end
 ac lin 21 17.1g 17.3g
 let s11 = db(2*v(rf_in) - 1)
 let gain = db(v(xdut.rf)/0.5)
-meas ac s11_worst max s11
-meas ac gain_at find gain at=17.21g
+let s11_worst = vecmax(s11)
+let gain_at = gain[11]
+let fgain = real(frequency[11])
+if abs(fgain - 17.21e9) > 1e6
+  echo "error: gain point at $&fgain Hz, no figure"
+  quit 1
+end
 
 echo "s11_max_db = $&s11_worst"
 echo "gain_db = $&gain_at"

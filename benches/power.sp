@@ -97,6 +97,7 @@ let vce = mx(vce, abs(v(xdut.ib_lna)-v(xdut.xlna.ed)))
 let vce = mx(vce, abs(v(xdut.xlna.c1)-v(xdut.xlna.e1)))
 let vce = mx(vce, abs(v(xdut.rf)-v(xdut.xlna.c1)))
 let vce = mx(vce, abs(v(xdut.xlna.p1)-v(xdut.xlna.e4)))
+let vce = mx(vce, abs(v(xdut.xlna.p2)-v(xdut.xlna.p1)))
 let vce = mx(vce, abs(v(xdut.xlna.n1)))
 let vce = mx(vce, abs(v(xdut.xlo.c_p)-v(xdut.lob_p)))
 let vce = mx(vce, abs(v(xdut.xlo.c_n)-v(xdut.lob_n)))
@@ -218,19 +219,13 @@ let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pdd)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(xdut.xlna.p1)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p2)))
-let vmos = mx(vmos, abs(v(vdig)-v(xdut.xlna.p1)))
-let vmos = mx(vmos, abs(v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p1)))
 let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
 let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(xdut.xlna.p2)))
 let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(vcc_lna)))
 let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
-let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.p1)))
+let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.p2)))
 let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.b2)))
-let vmos = mx(vmos, abs(v(xdut.xlna.p1)-v(xdut.xlna.b2)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(xdut.xlna.b2)))
 let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
 let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(xdut.xlo.pgate)))
 let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(vcc_lo)))

@@ -27,10 +27,10 @@ xresink esink gnd gnd rppd w=10u l=2.6u b=0 ; 76 ohm, twice the transconductor's
 xqcas pgate vbias csink gnd npn13G2 Nx=1
 
 * PMOS mirror for the bleed and the replica
-xmpref pgate pgate vcc vcc sg13_lv_pmos w=14u l=0.2u ng=3
-xmpbleed bleed pgate vcc vcc sg13_lv_pmos w=20u l=0.2u ng=4   ; 0.85 mA bleed
+xmpref pgate pgate vcc vcc sg13_lv_pmos w=28u l=0.2u ng=6
+xmpbleed bleed pgate vcc vcc sg13_lv_pmos w=40u l=0.2u ng=8   ; 0.85 mA bleed
 
-xmprep vbias pgate vcc vcc sg13_lv_pmos w=0.8u l=0.2u ng=1    ; 35 uA into the replica
+xmprep vbias pgate vcc vcc sg13_lv_pmos w=1.6u l=0.2u ng=1    ; 35 uA into the replica
 
 * bleed resistor keeps the PMOS drain capacitance off X
 xrbleed bleed x gnd rppd w=2u l=1.8u b=0    ; 250 ohm
