@@ -1,10 +1,11 @@
 # Receive front-end: `make` runs the chain at tt, `make test` runs what CI runs.
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain test pytest signoff tools deps
+.PHONY: all chain test pytest probes signoff tools deps
 
 all: chain
 
@@ -25,16 +26,20 @@ chain: tools deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+probes:
+	$(PYTHON) tools/probes.py --check
+
 signoff: tools
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	  status=$${PIPESTATUS[0]}; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -q "SIGNOFF \(PASS\|OPEN\)" || exit 1; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
-	@echo "== signoff/pending (figures not met yet, parts not built yet)"
-	@cat signoff/pending
+	  signoff run $$config 2>&1 | tee $$log || failed=1; \
+	  tail -n 1 $$log | grep -q "^SIGNOFF \(PASS\|OPEN\)" || failed=1; \
+	done; \
+	echo "== signoff/pending: figures not met and parts not built yet"; \
+	cat signoff/pending; \
+	exit $$failed
 
-test: tools deps pytest signoff
+test: tools deps pytest probes signoff

@@ -33,7 +33,7 @@ xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
 * the receiver operating point at 85 C needs a small gmin and node shunts
-.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10
+.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10 noopiter
 
 .control
 set num_threads=1
@@ -56,8 +56,8 @@ save v(xdut.xcore.xmix.rsw) v(xdut.xcore.xmix.x) v(xdut.xcore.xmix.xrep) v(xdut.
 save v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1)
 save v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2)
 save v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2)
-save v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.bias) v(xdut.xtia.xamp.c5)
-save v(xdut.xtia.xamp.c6) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw)
+save v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.bias)
+save v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw)
 save v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p) v(xdut.xtia.xamp.gate)
 save v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror) v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref)
 save v(xdut.xtia.xamp.vsw)
@@ -131,8 +131,8 @@ let vce = mx(vce, abs(v(xdut.xtia.xamp.load)-v(xdut.xtia.xamp.cascode)))
 let vce = mx(vce, abs(v(if_p)-v(xdut.xtia.xamp.tail)))
 let vce = mx(vce, abs(v(if_n)-v(xdut.xtia.xamp.tail)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.diode)-v(xdut.xtia.xamp.dsw)))
-let vce = mx(vce, abs(v(xdut.xtia.xamp.c5)-v(xdut.xtia.xamp.error_p)))
-let vce = mx(vce, abs(v(xdut.xtia.xamp.c6)-v(xdut.xtia.xamp.error_n)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.mirror)-v(xdut.xtia.xamp.error_p)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.error_n)))
 * probes end
 let vce_max = vecmax(vce)
 * probes begin: mos

@@ -31,7 +31,7 @@ xrload if_p if_n 0 rppd w=0.5u l=19u b=0
 xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
-.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10
+.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10 noopiter
 
 * start the LNA bias near its solution
 * Without these hints the whole receiver's operating point failed at some temperatures.

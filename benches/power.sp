@@ -1,7 +1,7 @@
 power testbench: standby, enable and supply-ramp start of rx_ichannel
 .include cells/rx_ichannel.spice
 
-.param tramp=1u trise=2.5u tfall=10u tedge=100p
+.param tramp=2u trise=3.5u tfall=10u tedge=100p
 
 xdut vcc_bias vcc_lna vcc_lo vcc_mix vcc_tia 0 vdig pd rf_in lo_p lo_n if_p if_n rx_ichannel
 
@@ -45,10 +45,10 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 + v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1) v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n)
 + v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2) v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p)
 + v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2) v(xdut.xlo.pgate) v(xdut.xlo.top)
-+ v(xdut.xlo.vlob) v(xdut.xtia.xamp.bias) v(xdut.xtia.xamp.c5) v(xdut.xtia.xamp.c6)
-+ v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.error_n)
-+ v(xdut.xtia.xamp.error_p) v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror)
-+ v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
++ v(xdut.xlo.vlob) v(xdut.xtia.xamp.bias) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode)
++ v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p) v(xdut.xtia.xamp.gate)
++ v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror) v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref)
++ v(xdut.xtia.xamp.vsw)
 * probes end
 
 .control
@@ -58,14 +58,15 @@ tran 1n 12.5u 0 5n uic
 * windows
 * Final values are taken 2.3 us after pd falls, more than five time constants of the slowest
 * bias filter (under 50 ns). The ramp start is read just before pd rises.
-let trise = 2.5u
+let trise = 3.5u
 let tfall = 10u
 let standby = time ge trise
+let ramp = time lt trise
 let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
 define mx(a, b) (a + b + abs(a - b)) / 2
 
 * core current from the drop across the core resistor
-meas tran eb_ramp avg v(xdut.xbias.eb) from=2.3u to=2.5u
+meas tran eb_ramp avg v(xdut.xbias.eb) from=3.3u to=3.5u
 meas tran eb_pd avg v(xdut.xbias.eb) from=12.3u to=12.5u
 
 * standby current of every supply pin
@@ -122,10 +123,11 @@ let vce = mx(vce, abs(v(xdut.xtia.xamp.load)-v(xdut.xtia.xamp.cascode)))
 let vce = mx(vce, abs(v(if_p)-v(xdut.xtia.xamp.tail)))
 let vce = mx(vce, abs(v(if_n)-v(xdut.xtia.xamp.tail)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.diode)-v(xdut.xtia.xamp.dsw)))
-let vce = mx(vce, abs(v(xdut.xtia.xamp.c5)-v(xdut.xtia.xamp.error_p)))
-let vce = mx(vce, abs(v(xdut.xtia.xamp.c6)-v(xdut.xtia.xamp.error_n)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.mirror)-v(xdut.xtia.xamp.error_p)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.error_n)))
 * probes end
 let vce_max = vecmax(vce * standby)
+let vce_ramp = vecmax(vce * ramp)
 
 * largest sg13_lv terminal pair
 * probes begin: mos
@@ -278,11 +280,14 @@ let vmos = mx(vmos, abs(v(xdut.quad_n)-v(vcc_tia)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
 * probes end
 let vmos_max = vecmax(vmos * standby)
+let vmos_ramp = vecmax(vmos * ramp)
 
 let standby_ua = istandby * 1e6
 echo "standby_ua = $&standby_ua"
 echo "vce_max_v = $&vce_max"
 echo "mos_v_max = $&vmos_max"
+echo "vce_ramp_v = $&vce_ramp"
+echo "mos_ramp_v = $&vmos_ramp"
 echo "gm_vce_v = $&gm_vce"
 let ratio_ramp = eb_ramp / dvbe
 let ratio_pd = eb_pd / dvbe

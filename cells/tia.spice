@@ -23,8 +23,8 @@ xmpvref vref load vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
 xrvref vref diode gnd rppd w=0.5u l=19u b=0     ; 9.7 kohm
 xqvref diode diode dsw gnd npn13G2 Nx=1
 * vref rests at vdig in standby and its switch closes about 50 ns after enable. Until
-* then xq6 carries the tail and its collector resistor keeps it clear of the supply,
-* while the quad is still pulling the inputs down.
+* then xq6 carries the tail, so its emitter stays one VBE under vdig while the quad is
+* still pulling the inputs down.
 xmvsw dsw vsw gnd gnd sg13_lv_nmos w=40u l=0.3u ng=4
 xrvsw bias vsw gnd rppd w=0.5u l=190u b=0       ; 100 kohm
 xcvsw vsw gnd cap_cmim w=14u l=14u              ; 0.3 pF
@@ -40,12 +40,8 @@ xrhold_p in_p vdig gnd rppd w=0.5u l=315u b=0   ; 160 kohm
 xrhold_n in_n vdig gnd rppd w=0.5u l=315u b=0
 
 * error amplifier, degenerated so the loop crosses below the source pole
-xq5 c5 sense error_p gnd npn13G2 Nx=1
-xq6 c6 vref error_n gnd npn13G2 Nx=1
-* The collector resistors take 0.25 V off xq6 at enable, when gate still sits at vcc
-* and the tail has already pulled error_n down.
-xrc5 mirror c5 gnd rppd w=0.5u l=19u b=0       ; 10 kohm
-xrc6 gate c6 gnd rppd w=0.5u l=19u b=0
+xq5 mirror sense error_p gnd npn13G2 Nx=1
+xq6 gate vref error_n gnd npn13G2 Nx=1
 xrdegen error_p error_n gnd rppd w=0.5u l=32u b=0   ; 16 kohm
 xmerr_p error_p bias gnd gnd sg13_lv_nmos w=2u l=1u ng=1
 xmerr_n error_n bias gnd gnd sg13_lv_nmos w=2u l=1u ng=1

@@ -85,3 +85,37 @@ the first transistor circuits.
      - The chain deck was timed on its first run and shortened to 25 ns of
        settling and one IF period.
      - CPU time of each testbench in the README's results table
+   * - R1
+     - The 1.5 V collector-emitter limit binds hardest at 1.89 V and -20 C,
+       where a follower's VBE is largest, and no corner holds that crossing.
+     - moderate
+     - The follower base bias tracks the collector from vcc, so the follower
+       VCE does not grow with VBE.
+     - project rows hbt_vce_active_cold and hbt_vce_standby_cold (fast
+       process, 1.89 V, -20 C)
+   * - R2
+     - With vcc up and vdig still at 0 V, the standby holds pull the upper
+       bases to 0 V and the stacks see the whole supply.
+     - moderate
+     - vdig must be valid before vcc rises and until it has fallen, and both
+       must ramp over 2 us or longer (README, Integration). A 1 us ramp
+       overstressed the LO followers.
+     - project rows hbt_vce_ramp and mos_voltage_ramp (power testbench, vdig
+       ramping with vcc); vcc ahead of vdig is not simulated
+   * - R3
+     - NMOS cascodes with their gates at vdig cannot carry the bias enabled at
+       the slow corner, and in standby they hold vcc from drain to bulk or
+       pull the PMOS mirror drain to ground.
+     - serious
+     - PMOS cascodes in the bias cell's outputs, and HBT cascodes whose bases
+       sit on active bias nodes held at vdig in standby everywhere else.
+     - project rows mos_voltage_standby and mos_voltage_active, and
+       hbt_vce_standby
+   * - R4
+     - Mismatch samples run at tt only, where tank detuning does not yet cut
+       the LNA's gain at 17.21 GHz, so rejection with mismatch is never seen
+       at slow or fast.
+     - moderate
+     - none yet: sixteen more chain transients do not fit the CI budget on a
+       two-core machine
+     - listed in signoff/pending (rejection_mismatch_corners), not run

@@ -65,5 +65,8 @@ testbenches after a cell changes, and `make test` fails when they are stale.
   hold level of every HBT stack, so with vcc up and vdig at 0 V the upper HBTs would
   see the whole supply. Only supply ramps with vdig rising together with vcc are
   simulated.
+- vcc and vdig must take 2 us or longer to rise. With a 1 us ramp the LO followers
+  saw 1.65 V from collector to emitter, because their base bias lags vdig through its
+  standby hold. The power testbench ramps over 2 us with pd low.
 - The five vcc pins are tied together outside the block and decoupled there.
 - pd is a 1.2 V CMOS input, high for standby. The LO must be off in standby.

@@ -2,4 +2,4 @@
 
 At the enable edge the TIA's common-mode error amplifier transistor xq6 saw 1.61 V from collector to emitter at tt. Its collector node (the source gate) still sits at vcc from the standby pull-up, while the tail has already turned on. The quad pulls the inputs down before the input sources start, and the common-mode reference vref, which rested at 0 V in standby, comes up later than the tail, so both error-pair emitters fell to about 0.17 V.
 
-vref now rests at vdig in standby (100 kohm hold, with its diode stack opened by an NMOS) and the stack's switch closes about 50 ns after enable through an RC on its gate. Until then xq6 carries the tail current, and a 10 kohm resistor in each error-pair collector drops the tail current below the source gate. The largest VCE in the power testbench at tt then fell to 1.39 V.
+vref now rests at vdig in standby (100 kohm hold, with its diode stack opened by an NMOS) and the stack's switch closes about 50 ns after enable through an RC on its gate. Until then xq6 carries the tail current, so its emitter stays one VBE under vdig. The largest VCE in the power testbench at tt fell to 1.41 V. Resistors in the error-pair collectors were tried first and dropped, because they gave the whole receiver a second operating point in which ngspice failed at ss and 85 C.
