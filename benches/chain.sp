@@ -63,6 +63,11 @@ save v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror) v(xdut.xtia.xamp.tail) v(xd
 save v(xdut.xtia.xamp.vsw)
 * probes end
 
+* operating point by a supply-ramp transient
+* Newton, gmin and source stepping each fail on some corner or mismatch sample of the
+* whole receiver, while a 2 us ramp of every source from zero lands on the biased state.
+optran 1 1 1 10n 4u 2u
+
 * wanted tone
 tran 2p 130n 25n 2p
 let ifout = v(if_p) - v(if_n)

@@ -42,6 +42,11 @@ xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 set num_threads=1
 save v(rf_in) v(xdut.rf) i(vlna_pin)
 
+* operating point by a supply-ramp transient
+* Newton, gmin and source stepping each fail on some corner or mismatch sample of the
+* whole receiver, while a 2 us ramp of every source from zero lands on the biased state.
+optran 1 1 1 10n 4u 2u
+
 * operating point
 op
 let ilna = -i(vlna_pin)
