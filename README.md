@@ -33,53 +33,54 @@ cause and fix.
 ## Results
 
 Figures come from the schematic with estimated wire loads, since no block is drawn
-yet, and from the run named in the last column. Run A is `signoff run signoff/rx.toml`
-in the work tree at commit c8da330 on 2026-12-20. Runs B and C are
-`signoff sim signoff/rx.toml chain --corner slow --samples 8` and
-`--corner fast --samples 8` at the same commit, outside CI. Worst means the worst value
+yet. Every figure in the table is from run D, the CI run (`bash .ci/run`, which calls
+`signoff run signoff/rx.toml`) in a fresh clone of commit e845a30 on 2026-12-20. Runs B
+and C are `signoff sim signoff/rx.toml chain --corner slow --samples 8` and
+`--corner fast --samples 8` at commit c8da330, outside CI. Worst means the worst value
 over the corners, temperatures and samples that the row runs. The limits in the first
 block are the specification's; the second block holds the project's own rows.
 
 | Row | Limit | Worst figure | Where | Source, run | Status |
 |---|---|---|---|---|---|
-| conversion_gain | at least 30 dB | 39.9 dB | slow | schematic, A | met |
-| conversion_gain_typical | at least 30 dB | 41.5 dB | tt | schematic, A | met |
-| lo_rejection | at least 25 dB | 98.2 dB | slow | schematic, A | met |
-| lo_rejection_mismatch | at least 25 dB | 44.7 dB (7 of 8 samples) | tt sample 6 | schematic, A | sample 8 found no operating point in A; fixed since, see below |
-| lna_noise_figure | at most 5.5 dB | 3.56 dB | slow, 85 C | schematic, A | met |
-| input_match | at most -8 dB | -14.0 dB | slow, 85 C | schematic, A | met |
-| total_power | at most 24 mW | 19.9 mW | tt | schematic, A | met |
-| standby_current | at most 1 uA | 1.90 uA | fast | schematic, A | missed, pending |
-| bias_settling | at most 1 us | 0.31 us | slow | schematic, A | met |
-| bias_startup | 0.98 to 1.02 | 0.99994 | slow | schematic, A | met |
-| hbt_vce_active | at most 1.5 V | 1.36 V | slow | schematic, A | met |
-| hbt_vce_standby | at most 1.5 V | 1.53 V | slow | schematic, A | missed, pending |
-| tia_dm_phase_margin | at least 45 deg | 87.4 deg | fast, 85 C | schematic, A | met |
-| tia_cm_phase_margin | at least 45 deg | 63.3 deg | fast, 85 C | schematic, A | met |
+| conversion_gain | at least 30 dB | 39.9 dB | slow | schematic, D | met |
+| conversion_gain_typical | at least 30 dB | 41.5 dB | tt | schematic, D | met |
+| lo_rejection | at least 25 dB | 98.2 dB | slow | schematic, D | met |
+| lo_rejection_mismatch | at least 25 dB | 44.7 dB | tt sample 6 | schematic, D | met |
+| lna_noise_figure | at most 5.5 dB | 3.56 dB | slow, 85 C | schematic, D | met |
+| input_match | at most -8 dB | -14.0 dB | slow, 85 C | schematic, D | met |
+| total_power | at most 24 mW | 19.9 mW | tt | schematic, D | met |
+| standby_current | at most 1 uA | 1.90 uA | fast | schematic, D | missed, pending |
+| bias_settling | at most 1 us | 0.31 us | slow | schematic, D | met |
+| bias_startup | 0.98 to 1.02 | 0.99994 | slow | schematic, D | met |
+| hbt_vce_active | at most 1.5 V | 1.36 V | slow | schematic, D | met |
+| hbt_vce_standby | at most 1.5 V | 1.53 V | slow | schematic, D | missed, pending |
+| tia_dm_phase_margin | at least 45 deg | 87.4 deg | fast, 85 C | schematic, D | met |
+| tia_cm_phase_margin | at least 45 deg | 63.3 deg | fast, 85 C | schematic, D | met |
 | model_agreement | at most 1.5 dB | none | | model not built | pending |
 | model_iip3 (stretch) | at least -30 dBm | none | | model not built | printed only |
 | model_rx_nf (stretch) | at most 12 dB | none | | model not built | printed only |
-| mos_voltage_active | at most 1.65 V | 1.32 V | fast | schematic, A | met |
-| mos_voltage_standby | at most 1.65 V | 1.57 V | fast | schematic, A | met |
-| transconductor_vce | at least 0.4 V | 0.46 V | slow | schematic, A | met |
-| lo_amplitude | at least 0.12 V | 0.156 V | slow | schematic, A | met |
-| hbt_vce_ramp | at most 1.5 V | 1.66 V | slow | schematic, A | missed, pending |
-| mos_voltage_ramp | at most 1.65 V | 1.68 V | slow | schematic, A | missed, pending |
-| hbt_vce_active_cold | at most 1.5 V | 1.30 V | fast, -20 C | schematic, A | met |
-| hbt_vce_standby_cold | at most 1.5 V | 1.47 V | fast, -20 C | schematic, A | met |
+| mos_voltage_active | at most 1.65 V | 1.32 V | fast | schematic, D | met |
+| mos_voltage_standby | at most 1.65 V | 1.57 V | fast | schematic, D | met |
+| transconductor_vce | at least 0.4 V | 0.46 V | slow | schematic, D | met |
+| lo_amplitude | at least 0.12 V | 0.156 V | slow | schematic, D | met |
+| hbt_vce_ramp | at most 1.5 V | 1.66 V | slow | schematic, D | missed, pending |
+| mos_voltage_ramp | at most 1.65 V | 1.68 V | slow | schematic, D | missed, pending |
+| hbt_vce_active_cold | at most 1.5 V | 1.30 V | fast, -20 C | schematic, D | met |
+| hbt_vce_standby_cold | at most 1.5 V | 1.47 V | fast, -20 C | schematic, D | met |
 
-The planted start-up fault (tests/faults/startup_off.patch, the start-up device's gate
-tied to ground) was caught by bias_startup in run A: at two of the three corners the
-power testbench saw a dead core and printed no start-up ratio.
+Conversion gain over the eight mismatch samples at tt was 38.2 to 43.3 dB (run D). The
+planted start-up fault (tests/faults/startup_off.patch, the start-up device's gate tied
+to ground) was caught by bias_startup in run D: at two of the three corners the power
+testbench saw a dead core and printed no start-up ratio.
 
-After run A the chain and lna testbenches were changed to find their operating point by
-a supply-ramp transient (ngspice's optran), because Newton, gmin and source stepping each
-failed on some corner or mismatch sample. With it the operating point of every chain and
-lna run of A, tt sample 8 included, converges to the biased state. Outside CI, the
-rejection over eight mismatch samples was 42.1 to 65.6 dB at slow (run B, all eight) and
-40.2 to 51.8 dB at fast (run C, seven of eight; the eighth found no operating point with
-the deck of that commit). Conversion gain over the same samples was 35.7 to 42.2 dB at
-slow and 39.8 to 43.6 dB at fast.
+The chain and lna testbenches find their operating point by a supply-ramp transient
+(ngspice's optran), because Newton, gmin and source stepping each failed on some corner
+or mismatch sample of the whole receiver. signoff notes this for the chain. Every chain
+run checks that the bias cell draws its current before it prints a figure. Outside CI,
+the rejection over eight mismatch samples was 42.1 to 65.6 dB at slow (run B, all eight)
+and 40.2 to 51.8 dB at fast (run C, seven of eight; the eighth found no operating point,
+because that commit's deck had no transient fallback yet). Conversion gain over the same
+samples was 35.7 to 42.2 dB at slow and 39.8 to 43.6 dB at fast.
 
 ### CPU time
 
@@ -91,14 +92,13 @@ slow and 39.8 to 43.6 dB at fast.
 | tia | 24.7 s for the two temperatures (-20 and 85 C) | 6 |
 
 The lna, power and tia times are the user time of `signoff sim signoff/rx.toml BENCH
---corner tt` on the released commit, measured on 2026-12-20.
+--corner tt` on the work tree of commit e845a30, measured on 2026-12-20.
 
-The chain dominates: twelve runs of about 9.5 CPU minutes. Run A took 51 minutes of wall
-time on 8 cores, but 18 further chain runs (B and C) shared the machine for most of it.
-On an idle 8-core machine the chain runs take two waves of about 10 minutes, so CI should
-take about 25 minutes. On a 2-core machine it would take about an hour, which is past the
-30-minute aim but within the CI limit. The chain is already cut to 30 ns of settling and
-one IF period, so the next step would be a shorter settling time, not fewer corners.
+The chain dominates: twelve runs of about 9.5 CPU minutes. Run D, the whole of CI, took
+1233 s (20.5 minutes) of wall time on an otherwise idle 8-core machine, within the
+30-minute aim. On a 2-core machine the chain runs alone would take about an hour, which
+is past the aim but within the CI limit. The chain is already cut to 30 ns of settling
+and one IF period, so the next step would be a shorter settling time, not fewer corners.
 
 ## Sign-off
 
