@@ -116,6 +116,7 @@ the first transistor circuits.
        the LNA's gain at 17.21 GHz, so rejection with mismatch is never seen
        at slow or fast.
      - moderate
-     - none yet: sixteen more chain transients do not fit the CI budget on a
-       two-core machine
-     - listed in signoff/pending (rejection_mismatch_corners), not run
+     - none needed so far: outside CI the eight samples gave 42.1 to 65.6 dB
+       at slow and seven of eight gave 40.2 to 51.8 dB at fast, against 25 dB
+     - runs outside CI of the chain with eight samples at slow and at fast
+       (README, Results); not a CI row, listed in signoff/pending
