@@ -26,7 +26,8 @@ the first transistor circuits.
      - vdig is the standby hold level. Upper stack bases go to vdig through
        100 kohm, grounded-emitter bases go to ground, the bleed path is a
        PMOS mirror output that turns off with its reference, and sinks
-       under diode-connected PMOS are cascoded at vdig.
+       under diode-connected PMOS are cascoded by HBTs whose bases fall to
+       vdig in standby.
      - hbt_vce_standby at every corner (power testbench)
    * - DR2
      - With no start-up both starts end at leakage, so startup_ratio is
@@ -61,7 +62,8 @@ the first transistor circuits.
      - moderate
      - Every sourced bias line is cascoded so that no sg13_lv device holds
        more than 1.65 V between two terminals, enabled or in standby.
-     - project row mos_voltage (power and chain testbenches)
+     - project rows mos_voltage_standby and mos_voltage_active (power and
+       chain testbenches)
    * - DR6
      - The LNA cascode nears breakdown at moderate inputs: with Q2 at
        1.29 V at the fast corner, an input of -26 dBm takes it to 1.45 V.
@@ -82,8 +84,8 @@ the first transistor circuits.
      - The CI time was never measured. The plan allowed 1.1 ms for each of
        about 160,000 time points of a chain run.
      - moderate
-     - The chain deck was timed on its first run and shortened to 25 ns of
-       settling and one IF period.
+     - The chain deck was timed on its first run (9.4 CPU minutes for its
+       two transients) and cut to 30 ns of settling and one IF period.
      - CPU time of each testbench in the README's results table
    * - R1
      - The 1.5 V collector-emitter limit binds hardest at 1.89 V and -20 C,
