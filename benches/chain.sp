@@ -3,7 +3,7 @@ chain: 17.21 GHz and 8.61 GHz through the I channel to a 10 MHz IF
 .include benches/rx_nodeset.inc
 
 * -50 dBm available is 2 mV peak EMF; 0 dBm LO is 0.316 V peak per pin from 25 ohm
-.param arf=2m frf=17.21g fimage=8.61g alo=0.316 flo=8.6g
+.param arf=2m frf=17.21g alo=0.316 flo=8.6g
 
 * supplies, one sense source a pin
 vbias_pin vcc_bias 0 {vdd}
