@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain test pytest probes signoff tools deps
+.PHONY: all chain test pytest probes signoff tools deps layout layout-png
 
 all: chain
 
@@ -14,6 +14,7 @@ tools:
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "error: signoff is not on PATH; it is the project's sign-off tool"; exit 1; }
+	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH; it draws the mixer core"; exit 1; }
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
@@ -26,10 +27,19 @@ chain: tools deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+layout: tools
+	$(KLAYOUT) layout/mixer_core.py
+	@test -s build/layout/mixer_core.gds || { echo "error: the layout script wrote no GDS"; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT) layout/plot.py
+
 probes:
 	$(PYTHON) tools/probes.py --check
 
-signoff: tools
+signoff: tools layout
 	@mkdir -p build
 	@failed=0; \
 	for config in $(CONFIGS); do \
@@ -42,4 +52,4 @@ signoff: tools
 	cat signoff/pending; \
 	exit $$failed
 
-test: tools deps pytest probes signoff
+test: tools deps layout pytest probes signoff

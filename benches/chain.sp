@@ -32,7 +32,7 @@ xrload if_p if_n 0 rppd w=0.5u l=19u b=0
 xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
-* the receiver operating point at 85 C needs a small gmin and node shunts
+* operating point from the receiver's starting guess, small gmin and node shunts
 .options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10 noopiter
 
 .control
@@ -45,30 +45,36 @@ save v(vcc_bias) v(vdig) v(if_p) v(if_n) i(vbias_pin) i(vlna_pin) i(vlo_pin) i(v
 save v(xdut.xcore.lo0) v(xdut.xcore.lo90) v(xdut.xcore.lo180) v(xdut.xcore.lo270)
 * probes begin: control-save
 save v(if_n) v(if_p) v(pd) v(vcc_bias) v(vcc_lna) v(vcc_lo) v(vcc_mix) v(vcc_tia) v(vdig)
-save v(xdut.ib_lna) v(xdut.ib_lo) v(xdut.ib_mix) v(xdut.ib_tia) v(xdut.lob_n) v(xdut.lob_p)
-save v(xdut.quad_n) v(xdut.quad_p) v(xdut.rf) v(xdut.xbias.ca) v(xdut.xbias.eb) v(xdut.xbias.ed)
-save v(xdut.xbias.na) v(xdut.xbias.nb) v(xdut.xbias.no1) v(xdut.xbias.no2) v(xdut.xbias.no3)
-save v(xdut.xbias.no4) v(xdut.xbias.ns) v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pg)
-save v(xdut.xbias.pk) v(xdut.xbias.pkl) v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias)
-save v(xdut.xcore.xmix.bleed) v(xdut.xcore.xmix.csink) v(xdut.xcore.xmix.egm)
-save v(xdut.xcore.xmix.eref) v(xdut.xcore.xmix.esink) v(xdut.xcore.xmix.pgate)
-save v(xdut.xcore.xmix.rsw) v(xdut.xcore.xmix.x) v(xdut.xcore.xmix.xrep) v(xdut.xlna.b2)
-save v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1)
-save v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2)
-save v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2)
-save v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.bias)
-save v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw)
-save v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p) v(xdut.xtia.xamp.gate)
-save v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror) v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref)
-save v(xdut.xtia.xamp.vsw)
+save v(xdut.hold) v(xdut.ib_lna) v(xdut.ib_lo) v(xdut.ib_mix) v(xdut.ib_tia) v(xdut.lob_n)
+save v(xdut.lob_p) v(xdut.pd_core) v(xdut.quad_n) v(xdut.quad_p) v(xdut.rf) v(xdut.vdig_on)
+save v(xdut.xbias.ca) v(xdut.xbias.eb) v(xdut.xbias.ed) v(xdut.xbias.na) v(xdut.xbias.nb)
+save v(xdut.xbias.no1) v(xdut.xbias.no2) v(xdut.xbias.no3) v(xdut.xbias.no4) v(xdut.xbias.ns)
+save v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pg) v(xdut.xbias.pk) v(xdut.xbias.pkl)
+save v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias) v(xdut.xcore.xmix_bleed)
+save v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm) v(xdut.xcore.xmix_eref)
+save v(xdut.xcore.xmix_esink) v(xdut.xcore.xmix_pgate) v(xdut.xcore.xmix_rsw)
+save v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x) v(xdut.xcore.xmix_xrep) v(xdut.xhold.d1)
+save v(xdut.xhold.d2) v(xdut.xhold.det) v(xdut.xhold.en) v(xdut.xhold.nand) v(xdut.xhold.pdb)
+save v(xdut.xhold.ready) v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4)
+save v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1) v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n)
+save v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2) v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p)
+save v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2) v(xdut.xlo.pgate) v(xdut.xlo.top)
+save v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw)
+save v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p) v(xdut.xtia.xamp.eib) v(xdut.xtia.xamp.enref)
+save v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p) v(xdut.xtia.xamp.etail)
+save v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror) v(xdut.xtia.xamp.tail)
+save v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
 * probes end
 
-* operating point by a supply-ramp transient
-* Newton, gmin and source stepping each fail on some corner or mismatch sample of the
-* whole receiver, while a 2 us ramp of every source from zero lands on the biased state.
-optran 1 1 1 10n 4u 2u
+* operating point
+* Newton starts from the receiver's guess (benches/rx_nodeset.inc). Where it and the
+* stepping fail, a 2 us supply ramp lands on the biased state. After such a ramp
+* ngspice-45 leaves every source at 0 V for the next analysis, so each transient starts
+* from a reset and checks the bias on its own.
+optran 1 1 1 2n 4u 2u
 
 * wanted tone
+reset
 tran 2p 130n 25n 2p
 let ifout = v(if_p) - v(if_n)
 wrdata if_rf.txt ifout
@@ -84,6 +90,11 @@ if icc_bias > -0.2m
   echo "error: bias cell draws $&icc_bias A, the receiver is not biased"
   quit 1
 end
+
+* IF output offset, differential DC over the same window
+meas tran if_offset avg ifout from=30n to=130n
+let if_offset_mv = 1e3 * if_offset
+echo "if_offset_mv = $&if_offset_mv"
 
 let vsupply = mean(v(vcc_bias))
 let vlogic = mean(v(vdig))
@@ -104,6 +115,12 @@ echo "lo_amp_min_v = $&lomin"
 define mx(a, b) (a + b + abs(a - b)) / 2
 * probes begin: hbt
 let vce = 0 * time
+let vce = mx(vce, abs(v(vcc_bias)-v(xdut.hold)))
+let vce = mx(vce, abs(v(xdut.hold)-v(xdut.xhold.d1)))
+let vce = mx(vce, abs(v(xdut.xhold.d1)-v(xdut.xhold.d2)))
+let vce = mx(vce, abs(v(xdut.xhold.d2)))
+let vce = mx(vce, abs(v(vcc_bias)-v(xdut.xhold.det)))
+let vce = mx(vce, abs(v(xdut.xhold.det)-v(vcc_bias)))
 let vce = mx(vce, abs(v(xdut.xbias.pg)-v(xdut.xbias.ed)))
 let vce = mx(vce, abs(v(xdut.xbias.ca)))
 let vce = mx(vce, abs(v(xdut.xbias.vb)-v(xdut.xbias.eb)))
@@ -122,41 +139,85 @@ let vce = mx(vce, abs(v(xdut.xlo.cs1)-v(xdut.xlo.es1)))
 let vce = mx(vce, abs(v(xdut.xlo.pgate)-v(xdut.xlo.cs1)))
 let vce = mx(vce, abs(v(xdut.xlo.vlob)-v(xdut.xlo.cs2)))
 let vce = mx(vce, abs(v(xdut.xlo.cs2)-v(xdut.xlo.es2)))
-let vce = mx(vce, abs(v(xdut.ib_mix)-v(xdut.xcore.xmix.eref)))
-let vce = mx(vce, abs(v(xdut.xcore.xmix.x)-v(xdut.xcore.xmix.egm)))
-let vce = mx(vce, abs(v(xdut.xcore.xmix.csink)-v(xdut.xcore.xmix.esink)))
-let vce = mx(vce, abs(v(xdut.xcore.xmix.pgate)-v(xdut.xcore.xmix.csink)))
-let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix.x)))
-let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix.x)))
-let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix.x)))
-let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix.x)))
-let vce = mx(vce, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix.xrep)))
+let vce = mx(vce, abs(v(xdut.ib_mix)-v(xdut.xcore.xmix_eref)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_x)-v(xdut.xcore.xmix_egm)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_csink)-v(xdut.xcore.xmix_esink)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_pgate)-v(xdut.xcore.xmix_csink)))
+let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix_xrep)))
 let vce = mx(vce, abs(v(vcc_mix)-v(xdut.xcore.vbias)))
+let vce = mx(vce, abs(v(xdut.ib_tia)-v(xdut.xtia.xamp.eib)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.cascode)-v(xdut.xtia.xamp.enref)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.load)-v(xdut.xtia.xamp.cascode)))
 let vce = mx(vce, abs(v(if_p)-v(xdut.xtia.xamp.tail)))
 let vce = mx(vce, abs(v(if_n)-v(xdut.xtia.xamp.tail)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.tail)-v(xdut.xtia.xamp.etail)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.diode)-v(xdut.xtia.xamp.dsw)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.mirror)-v(xdut.xtia.xamp.error_p)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.error_n)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.error_p)-v(xdut.xtia.xamp.eerr_p)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.error_n)-v(xdut.xtia.xamp.eerr_n)))
 * probes end
 let vce_max = vecmax(vce)
 * probes begin: mos
 let vmos = 0 * time
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(pd)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
-let vmos = mx(vmos, abs(v(pd)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(pd)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(pd)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
 let vmos = mx(vmos, abs(v(pd)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.xbias.pdb)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.xbias.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pdb)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pkl)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)))
@@ -211,8 +272,8 @@ let vmos = mx(vmos, abs(v(xdut.ib_tia)-v(xdut.xbias.pk)))
 let vmos = mx(vmos, abs(v(xdut.ib_tia)-v(xdut.xbias.no4)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no4)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pk)))
-let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.ca)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)))
 let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
@@ -242,24 +303,17 @@ let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
 let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(xdut.xlo.pgate)))
 let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(vcc_lo)))
 let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.bleed)-v(xdut.xcore.xmix.pgate)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.bleed)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix.pgate)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_bleed)-v(xdut.xcore.xmix_pgate)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_bleed)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix_pgate)))
 let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.rsw)-v(xdut.ib_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.rsw)))
-let vmos = mx(vmos, abs(v(xdut.ib_mix)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.cascode)-v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.cascode)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rsw)-v(xdut.xcore.xmix_rswg)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rsw)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rswg)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.tail)-v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.tail)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
 let vmos = mx(vmos, abs(v(if_p)-v(xdut.xtia.xamp.load)))
 let vmos = mx(vmos, abs(v(if_p)-v(vcc_tia)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
@@ -272,12 +326,6 @@ let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.dsw)-v(xdut.xtia.xamp.vsw)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.dsw)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.vsw)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_p)-v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_p)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_n)-v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_n)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.mirror)-v(vcc_tia)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.mirror)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
@@ -294,8 +342,14 @@ echo "vce_max_v = $&vce_max"
 echo "mos_v_max = $&mos_max"
 
 * image tone at LO plus 10 MHz
+reset
 alter @vrf[sin] = [ 0 2m 8.61g ]
 tran 2p 130n 25n 2p
+meas tran icc_bias avg i(vbias_pin) from=30n to=130n
+if icc_bias > -0.2m
+  echo "error: bias cell draws $&icc_bias A in the image run, the receiver is not biased"
+  quit 1
+end
 let ifout = v(if_p) - v(if_n)
 wrdata if_lo.txt ifout
 .endc

@@ -31,31 +31,21 @@ xrload if_p if_n 0 rppd w=0.5u l=19u b=0
 xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
-.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10 noopiter
-
-* start the LNA bias near its solution
-* Without these hints the whole receiver's operating point failed at some temperatures.
-.nodeset v(xdut.xlna.b1)=0.84 v(xdut.xlna.b2)=1.5 v(xdut.xlna.c1)=0.65
-.nodeset v(xdut.xlna.p1)=0.75 v(xdut.xlna.p2)=0.95 v(xdut.xlna.n0)=1.4 v(xdut.xlna.n1)=0.8
+.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10 noopiter keepopinfo
 
 .control
 set num_threads=1
 save v(rf_in) v(xdut.rf) i(vlna_pin)
 
-* operating point by a supply-ramp transient
-* Newton, gmin and source stepping each fail on some corner or mismatch sample of the
-* whole receiver, while a 2 us ramp of every source from zero lands on the biased state.
-optran 1 1 1 10n 4u 2u
-
 * operating point
-op
-let ilna = -i(vlna_pin)
-if ilna < 1.5e-3 or ilna > 6e-3
-  echo "error: LNA supply current $&ilna A is off its bias, no figures"
-  quit 1
-end
+* Newton starts from the receiver's guess. Where it and the stepping fail, a 2 us
+* supply ramp lands on the biased state. After such a ramp ngspice-45 leaves every
+* source at 0 V for the next analysis, so each analysis starts from a reset and every
+* operating point is checked.
+optran 1 1 1 2n 4u 2u
 
 * input match and gain, 10 MHz steps from a 1 V source EMF
+reset
 ac lin 21 17.1g 17.3g
 let s11 = db(2*v(rf_in) - 1)
 let gain = db(v(xdut.rf)/0.5)
@@ -67,20 +57,36 @@ if abs(fgain - 17.21e9) > 1e6
   quit 1
 end
 
-echo "s11_max_db = $&s11_worst"
-echo "gain_db = $&gain_at"
+set s11_text = "$&s11_worst"
+set gain_text = "$&gain_at"
 
 * noise figure at 17.2 GHz, the middle point
 * .noise needs its vectors saved, so the save list above is widened first.
 save all
+reset
 noise v(xdut.rf) vrf lin 3 17.19g 17.21g
-setplot noise1
+
+setplot previous
 let nf = 10*log10(1 + inoise_spectrum[1]^2/(4*1.380649e-23*290*50))
 let fnoise = frequency[1]
 if abs(fnoise - 17.2e9) > 1e6
   echo "error: noise point at $&fnoise Hz, no figure"
   quit 1
 end
-echo "nf_db = $&nf"
+set nf_text = "$&nf"
+
+* LNA bias on the operating point of both analyses
+foreach point op1 op2
+  setplot $point
+  let ilna = -i(vlna_pin)
+  if ilna < 1.5e-3 or ilna > 6e-3
+    echo "error: LNA supply current $&ilna A at $point is off its bias, no figures"
+    quit 1
+  end
+end
+
+echo "s11_max_db = $s11_text"
+echo "gain_db = $gain_text"
+echo "nf_db = $nf_text"
 .endc
 .end

@@ -1,7 +1,7 @@
 power testbench: standby, enable and supply-ramp start of rx_ichannel
 .include cells/rx_ichannel.spice
 
-.param tramp=2u trise=3.5u tfall=10u tedge=100p
+.param tramp=2u trise=6u tfall=12.5u tedge=100p
 
 xdut vcc_bias vcc_lna vcc_lo vcc_mix vcc_tia 0 vdig pd rf_in lo_p lo_n if_p if_n rx_ichannel
 
@@ -31,52 +31,55 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 
 .option method=gear reltol=1e-4
 .save i(vsense_bias) i(vsense_lna) i(vsense_lo) i(vsense_mix) i(vsense_tia) i(vsense_dig)
-+ v(pd) v(vdig) v(xdut.xbias.eb) v(xdut.xcore.xmix.x) v(xdut.emit)
++ v(pd) v(vdig) v(xdut.xbias.eb) v(xdut.xcore.xmix_x) v(xdut.emit)
 * probes begin: netlist-save
 .save v(if_n) v(if_p) v(pd) v(vcc_bias) v(vcc_lna) v(vcc_lo) v(vcc_mix) v(vcc_tia) v(vdig)
-+ v(xdut.ib_lna) v(xdut.ib_lo) v(xdut.ib_mix) v(xdut.ib_tia) v(xdut.lob_n) v(xdut.lob_p)
-+ v(xdut.quad_n) v(xdut.quad_p) v(xdut.rf) v(xdut.xbias.ca) v(xdut.xbias.eb) v(xdut.xbias.ed)
-+ v(xdut.xbias.na) v(xdut.xbias.nb) v(xdut.xbias.no1) v(xdut.xbias.no2) v(xdut.xbias.no3)
-+ v(xdut.xbias.no4) v(xdut.xbias.ns) v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pg)
-+ v(xdut.xbias.pk) v(xdut.xbias.pkl) v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias)
-+ v(xdut.xcore.xmix.bleed) v(xdut.xcore.xmix.csink) v(xdut.xcore.xmix.egm) v(xdut.xcore.xmix.eref)
-+ v(xdut.xcore.xmix.esink) v(xdut.xcore.xmix.pgate) v(xdut.xcore.xmix.rsw) v(xdut.xcore.xmix.x)
-+ v(xdut.xcore.xmix.xrep) v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4)
-+ v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1) v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n)
-+ v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2) v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p)
-+ v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2) v(xdut.xlo.pgate) v(xdut.xlo.top)
-+ v(xdut.xlo.vlob) v(xdut.xtia.xamp.bias) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode)
-+ v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p) v(xdut.xtia.xamp.gate)
-+ v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror) v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref)
-+ v(xdut.xtia.xamp.vsw)
++ v(xdut.hold) v(xdut.ib_lna) v(xdut.ib_lo) v(xdut.ib_mix) v(xdut.ib_tia) v(xdut.lob_n)
++ v(xdut.lob_p) v(xdut.pd_core) v(xdut.quad_n) v(xdut.quad_p) v(xdut.rf) v(xdut.vdig_on)
++ v(xdut.xbias.ca) v(xdut.xbias.eb) v(xdut.xbias.ed) v(xdut.xbias.na) v(xdut.xbias.nb)
++ v(xdut.xbias.no1) v(xdut.xbias.no2) v(xdut.xbias.no3) v(xdut.xbias.no4) v(xdut.xbias.ns)
++ v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pg) v(xdut.xbias.pk) v(xdut.xbias.pkl)
++ v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias) v(xdut.xcore.xmix_bleed)
++ v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm) v(xdut.xcore.xmix_eref) v(xdut.xcore.xmix_esink)
++ v(xdut.xcore.xmix_pgate) v(xdut.xcore.xmix_rsw) v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x)
++ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d1) v(xdut.xhold.d2) v(xdut.xhold.det) v(xdut.xhold.en)
++ v(xdut.xhold.nand) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xlna.b2) v(xdut.xlna.c1)
++ v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1) v(xdut.xlna.p1)
++ v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2) v(xdut.xlo.ecs_n)
++ v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2) v(xdut.xlo.pgate)
++ v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode)
++ v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p) v(xdut.xtia.xamp.eib)
++ v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p)
++ v(xdut.xtia.xamp.etail) v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror)
++ v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
 * probes end
 
 .control
 set num_threads=1
-tran 1n 12.5u 0 5n uic
+tran 1n 15u 0 5n uic
 
 * windows
 * Final values are taken 2.3 us after pd falls, more than five time constants of the slowest
 * bias filter (under 50 ns). The ramp start is read just before pd rises.
-let trise = 3.5u
-let tfall = 10u
+let trise = 6u
+let tfall = 12.5u
 let standby = time ge trise
 let ramp = time lt trise
 let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
 define mx(a, b) (a + b + abs(a - b)) / 2
 
 * core current from the drop across the core resistor
-meas tran eb_ramp avg v(xdut.xbias.eb) from=3.3u to=3.5u
-meas tran eb_pd avg v(xdut.xbias.eb) from=12.3u to=12.5u
+meas tran eb_ramp avg v(xdut.xbias.eb) from=5.8u to=6u
+meas tran eb_pd avg v(xdut.xbias.eb) from=14.8u to=15u
 
 * standby current of every supply pin
 let isum = i(vsense_bias) + i(vsense_lna) + i(vsense_lo) + i(vsense_mix) + i(vsense_tia) + i(vsense_dig)
-meas tran istandby avg isum from=9.8u to=10u
+meas tran istandby avg isum from=12.3u to=12.5u
 
 * settling of each vcc pin after pd falls
 let tlast = 0
 foreach pin bias lna lo mix tia
-  meas tran ifinal avg i(vsense_$pin) from=12.3u to=12.5u
+  meas tran ifinal avg i(vsense_$pin) from=14.8u to=15u
   let outside = abs(i(vsense_$pin) - ifinal) gt 0.02 * abs(ifinal)
   let tbad = vecmax(time * outside * (time ge tfall))
   if tbad > tlast
@@ -85,12 +88,18 @@ foreach pin bias lna lo mix tia
 end
 
 * transconductor headroom with the LO off
-let gm_vce_t = v(xdut.xcore.xmix.x) - v(xdut.emit)
-meas tran gm_vce avg gm_vce_t from=12.3u to=12.5u
+let gm_vce_t = v(xdut.xcore.xmix_x) - v(xdut.emit)
+meas tran gm_vce avg gm_vce_t from=14.8u to=15u
 
 * largest npn13G2 VCE
 * probes begin: hbt
 let vce = 0 * time
+let vce = mx(vce, abs(v(vcc_bias)-v(xdut.hold)))
+let vce = mx(vce, abs(v(xdut.hold)-v(xdut.xhold.d1)))
+let vce = mx(vce, abs(v(xdut.xhold.d1)-v(xdut.xhold.d2)))
+let vce = mx(vce, abs(v(xdut.xhold.d2)))
+let vce = mx(vce, abs(v(vcc_bias)-v(xdut.xhold.det)))
+let vce = mx(vce, abs(v(xdut.xhold.det)-v(vcc_bias)))
 let vce = mx(vce, abs(v(xdut.xbias.pg)-v(xdut.xbias.ed)))
 let vce = mx(vce, abs(v(xdut.xbias.ca)))
 let vce = mx(vce, abs(v(xdut.xbias.vb)-v(xdut.xbias.eb)))
@@ -109,22 +118,27 @@ let vce = mx(vce, abs(v(xdut.xlo.cs1)-v(xdut.xlo.es1)))
 let vce = mx(vce, abs(v(xdut.xlo.pgate)-v(xdut.xlo.cs1)))
 let vce = mx(vce, abs(v(xdut.xlo.vlob)-v(xdut.xlo.cs2)))
 let vce = mx(vce, abs(v(xdut.xlo.cs2)-v(xdut.xlo.es2)))
-let vce = mx(vce, abs(v(xdut.ib_mix)-v(xdut.xcore.xmix.eref)))
-let vce = mx(vce, abs(v(xdut.xcore.xmix.x)-v(xdut.xcore.xmix.egm)))
-let vce = mx(vce, abs(v(xdut.xcore.xmix.csink)-v(xdut.xcore.xmix.esink)))
-let vce = mx(vce, abs(v(xdut.xcore.xmix.pgate)-v(xdut.xcore.xmix.csink)))
-let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix.x)))
-let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix.x)))
-let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix.x)))
-let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix.x)))
-let vce = mx(vce, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix.xrep)))
+let vce = mx(vce, abs(v(xdut.ib_mix)-v(xdut.xcore.xmix_eref)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_x)-v(xdut.xcore.xmix_egm)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_csink)-v(xdut.xcore.xmix_esink)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_pgate)-v(xdut.xcore.xmix_csink)))
+let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix_xrep)))
 let vce = mx(vce, abs(v(vcc_mix)-v(xdut.xcore.vbias)))
+let vce = mx(vce, abs(v(xdut.ib_tia)-v(xdut.xtia.xamp.eib)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.cascode)-v(xdut.xtia.xamp.enref)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.load)-v(xdut.xtia.xamp.cascode)))
 let vce = mx(vce, abs(v(if_p)-v(xdut.xtia.xamp.tail)))
 let vce = mx(vce, abs(v(if_n)-v(xdut.xtia.xamp.tail)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.tail)-v(xdut.xtia.xamp.etail)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.diode)-v(xdut.xtia.xamp.dsw)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.mirror)-v(xdut.xtia.xamp.error_p)))
 let vce = mx(vce, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.error_n)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.error_p)-v(xdut.xtia.xamp.eerr_p)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.error_n)-v(xdut.xtia.xamp.eerr_n)))
 * probes end
 let vce_max = vecmax(vce * standby)
 let vce_ramp = vecmax(vce * ramp)
@@ -132,21 +146,60 @@ let vce_ramp = vecmax(vce * ramp)
 * largest sg13_lv terminal pair
 * probes begin: mos
 let vmos = 0 * time
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(pd)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
-let vmos = mx(vmos, abs(v(pd)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(pd)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(pd)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
 let vmos = mx(vmos, abs(v(pd)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.xbias.pdb)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.xbias.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pdb)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pkl)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)))
@@ -201,8 +254,8 @@ let vmos = mx(vmos, abs(v(xdut.ib_tia)-v(xdut.xbias.pk)))
 let vmos = mx(vmos, abs(v(xdut.ib_tia)-v(xdut.xbias.no4)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no4)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pk)))
-let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.ca)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)))
 let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
@@ -232,24 +285,17 @@ let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
 let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(xdut.xlo.pgate)))
 let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(vcc_lo)))
 let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.bleed)-v(xdut.xcore.xmix.pgate)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.bleed)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix.pgate)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_bleed)-v(xdut.xcore.xmix_pgate)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_bleed)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix_pgate)))
 let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.pgate)-v(vcc_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.rsw)-v(xdut.ib_mix)))
-let vmos = mx(vmos, abs(v(xdut.xcore.xmix.rsw)))
-let vmos = mx(vmos, abs(v(xdut.ib_mix)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.cascode)-v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.cascode)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rsw)-v(xdut.xcore.xmix_rswg)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rsw)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rswg)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.tail)-v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.tail)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
 let vmos = mx(vmos, abs(v(if_p)-v(xdut.xtia.xamp.load)))
 let vmos = mx(vmos, abs(v(if_p)-v(vcc_tia)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
@@ -262,12 +308,6 @@ let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.dsw)-v(xdut.xtia.xamp.vsw)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.dsw)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.vsw)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_p)-v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_p)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_n)-v(xdut.xtia.xamp.bias)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.error_n)))
-let vmos = mx(vmos, abs(v(xdut.xtia.xamp.bias)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.mirror)-v(vcc_tia)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.mirror)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))

@@ -3,17 +3,20 @@
 * supplies and bias
 vvcc vcc 0 {vdd}
 vvdig vdig 0 {vdig}
+xrpd pd 0 0 rppd w=1u l=3.6u b=0
 
-* Bias lines come from kit resistors, about 50 uA each at 27 C. With ptat_bias
-* in the deck the operating point either lands in its zero-current state or
-* does not converge.
-xrib_mix vcc ib_mix 0 rppd w=0.5u l=36.5u b=0
-xrib_tia vcc ib_tia 0 rppd w=0.5u l=43u b=0
-xrib_mix_closed vcc ib_mix_closed 0 rppd w=0.5u l=36.5u b=0
-xrib_tia_closed vcc ib_tia_closed 0 rppd w=0.5u l=43u b=0
+* standby holds and bias, wired as in the receiver
+* One bias cell feeds both copies. Its four outputs are identical mirror branches, so the
+* open copy takes ib_mix and ib_tia as in the receiver and the closed copy takes the two
+* that the LNA and LO buffer would load. Every output is then loaded as in the receiver,
+* and there is one core to start, not two.
+vbias_pin vcc vcc_bias 0
+xhold vcc_bias 0 vdig pd vdig_on pd_core hold standby_hold
+xbias vcc_bias 0 vdig_on hold pd_core ib_mix_closed ib_tia_closed ib_mix ib_tia ptat_bias
 
 * mixer with its LO held at DC and the LNA tank as an AC short
-xcore vcc 0 vdig rf lo_p lo_n emit quad_p quad_n ib_mix mixer_core
+vopen_pin vcc vcc_open 0
+xcore vcc_open 0 vdig_on hold rf lo_p lo_n emit quad_p quad_n ib_mix mixer_core
 xle emit 0 coil l=0.25n
 xrrf rf vcc 0 rsil w=1u l=3.5u b=0
 xrlo_p lo_p 0 0 rsil w=1u l=3.5u b=0
@@ -22,7 +25,7 @@ xw_quad_p quad_p 0 cparasitic c=20f
 xw_quad_n quad_n 0 cparasitic c=20f
 
 * TIA built from its parts, probes at the source and feedback joins
-xamp vcc 0 vdig quad_p quad_n src_p src_n amp_p amp_n ib_tia tia_amp
+xamp vcc_open 0 hold quad_p quad_n src_p src_n amp_p amp_n ib_tia tia_amp
 xfb quad_p quad_n fb_p fb_n 0 tia_feedback
 
 vcm_p quad_p src_p dc 0 ac 0
@@ -41,53 +44,97 @@ xcload_p amp_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n amp_n 0 cap_cmim w=36.5u l=36.5u
 
 * closed copy of the product cell for the transimpedance
-xcore_closed vcc 0 vdig rf lo_p lo_n emit_closed in_closed_p in_closed_n ib_mix_closed mixer_core
+vclosed_pin vcc vcc_closed 0
+xcore_closed vcc_closed 0 vdig_on hold rf lo_p lo_n emit_closed in_closed_p in_closed_n ib_mix_closed mixer_core
 xle_closed emit_closed 0 coil l=0.25n
 xw_closed_p in_closed_p 0 cparasitic c=20f
 xw_closed_n in_closed_n 0 cparasitic c=20f
-vtia vcc vcc_tia 0
-xtia vcc_tia 0 vdig in_closed_p in_closed_n out_p out_n ib_tia_closed tia
+xtia vcc_closed 0 hold in_closed_p in_closed_n out_p out_n ib_tia_closed tia
 iin_p 0 in_closed_p dc 0 ac 0
 iin_n 0 in_closed_n dc 0 ac 0
 xrload_closed out_p out_n 0 rppd w=0.5u l=19.6u b=0
 xcload_closed_p out_p 0 cap_cmim w=36.5u l=36.5u
 xcload_closed_n out_n 0 cap_cmim w=36.5u l=36.5u
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10 noopiter keepopinfo
 
 .control
 set num_threads=1
-save quad_p quad_n fb_p fb_n out_p out_n in_closed_p in_closed_n vcm_p#branch vcm_n#branch vdm_p#branch vdm_n#branch vtia#branch
+save quad_p quad_n fb_p fb_n out_p out_n in_closed_p in_closed_n vcm_p#branch vcm_n#branch vdm_p#branch vdm_n#branch
+save hold xbias.eb xbias.st vbias_pin#branch vopen_pin#branch vclosed_pin#branch
 
-op
-let input_dc = v(in_closed_p)
-let output_dc = v(out_p)
-let supply_ma = 1000 * i(vtia)
-echo "operating point: inputs at $&input_dc V, outputs at $&output_dc V, $&supply_ma mA into the closed copy"
+* operating point by a supply-ramp transient
+* Newton, gmin and source stepping fail at most corners, and a transient op with fixed
+* supplies stops on 'timestep too small' in the bias cell. The 2 us ramp that follows
+* them lands on the biased state. Its step is 2 ns, because with 10 ns the ramp stopped
+* on 'timestep too small' in the hold ladder at ff, worst-case passives and -20 C.
+optran 1 1 1 2n 4u 2u
+
+* Every analysis starts from a reset. After an operating point found by the ramp,
+* ngspice-45 leaves every source at 0 V for the next analysis, which then solves an
+* unpowered circuit without a warning. The reset also clears the ac magnitudes.
 
 * differential loop, voltage then current injection
+reset
 alter @vdm_p[acmag]=1
 alter @vdm_n[acmag]=1
 alter @vdm_n[acphase]=180
 ac dec 40 1e4 1e11
-alter @vdm_p[acmag]=0
-alter @vdm_n[acmag]=0
+reset
 alter @idm_p[acmag]=1
 alter @idm_n[acmag]=1
 alter @idm_n[acphase]=180
 ac dec 40 1e4 1e11
-alter @idm_p[acmag]=0
-alter @idm_n[acmag]=0
 
 * common-mode loop, same pair of runs
+reset
 alter @vcm_p[acmag]=1
 alter @vcm_n[acmag]=1
 ac dec 40 1e4 1e11
-alter @vcm_p[acmag]=0
-alter @vcm_n[acmag]=0
+reset
 alter @icm_p[acmag]=1
 alter @icm_n[acmag]=1
 ac dec 40 1e4 1e11
+
+* transimpedance, 1 A into in_n and out of in_p of the closed copy
+reset
+alter @iin_p[acmag]=1
+alter @iin_p[acphase]=180
+alter @iin_n[acmag]=1
+ac lin 1 10e6 10e6
+
+* bias check on the operating point of every analysis
+* Each ac solves its own operating point, which keepopinfo saves as op1 to op5. In the
+* cold at tt and ff the bias cell has a second stable state, with its start-up stuck on
+* and 1.2 to 1.9 times the core current, so the start-up node is checked with the core
+* drop. A dead core or TIA still leaves the TIA inputs near the hold rail through the
+* standby holds, so the supply currents are checked as well as the input voltages.
+foreach point op1 op2 op3 op4 op5
+  setplot $point
+  let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
+  let core = v(xbias.eb) / dvbe
+  let startup = v(xbias.st)
+  let bias_ua = 1e6 * i(vbias_pin)
+  let open_ma = 1e3 * i(vopen_pin)
+  let closed_ma = 1e3 * i(vclosed_pin)
+  let in_p = v(quad_p)
+  let in_n = v(quad_n)
+  let in_closed_p = v(in_closed_p)
+  let in_closed_n = v(in_closed_n)
+  compose inputs values $&in_p $&in_n $&in_closed_p $&in_closed_n
+  let input_min = vecmin(inputs)
+  let input_max = vecmax(inputs)
+  let hold_v = v(hold)
+  echo "$point: core at $&core of VT ln 8, start-up at $&startup V, hold at $&hold_v V, bias pin $&bias_ua uA, copies $&open_ma and $&closed_ma mA, inputs $&input_min to $&input_max V"
+  let alive = (core gt 0.95) & (core lt 1.15) & (startup lt 0.3)
+  let alive = alive & (bias_ua gt 150) & (bias_ua lt 600)
+  let alive = alive & (open_ma gt 1) & (abs(open_ma - closed_ma) lt 0.01 * open_ma)
+  let alive = alive & (input_min gt 1.1) & (input_max lt 1.45)
+  if alive = 0
+    echo "error: the operating point of $point is not the biased one, no figures"
+    quit 1
+  end
+end
 
 * Tian's loop gain from the half-circuit quantities
 setplot ac1
@@ -133,13 +180,8 @@ else
   echo "cm loop gain never crosses unity from a negative-feedback start"
 end
 
-* transimpedance, 1 A into in_n and out of in_p of the closed copy
-alter @icm_p[acmag]=0
-alter @icm_n[acmag]=0
-alter @iin_p[acmag]=1
-alter @iin_p[acphase]=180
-alter @iin_n[acmag]=1
-ac lin 1 10e6 10e6
+* transimpedance
+setplot ac5
 let zt = real(v(out_p) - v(out_n))
 
 echo "zt_ohm = $&zt"

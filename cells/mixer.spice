@@ -1,5 +1,5 @@
 * single-level subharmonic I mixer: transconductor, bleed, quad and its bias replica
-.subckt mixer vcc gnd vdig rf lo0 lo90 lo180 lo270 emit if_p if_n ib vbias
+.subckt mixer vcc gnd vdig hold rf lo0 lo90 lo180 lo270 emit if_p if_n ib vbias
 
 * bias reference
 xqref ib ib eref gnd npn13G2 Nx=1           ; 50 uA diode, ends the bias line
@@ -20,7 +20,7 @@ xregm egm emit gnd rppd w=10u l=1.13u b=0   ; 38 ohm
 xcegm egm emit cap_cmim w=36u l=36u         ; 2 pF
 
 * sink for the PMOS mirror
-* The cascode base is vbias, which falls to vdig in standby, so the sink never sees
+* The cascode base is vbias, which rests at the stack hold in standby, so the sink never sees
 * the supply. An NMOS cascode here would hold vcc from drain to bulk.
 xqsink csink ib esink gnd npn13G2 Nx=1      ; half the transconductor, same density
 xresink esink gnd gnd rppd w=10u l=2.6u b=0 ; 76 ohm, twice the transconductor's
@@ -44,15 +44,20 @@ xq270 if_n lo270 x gnd npn13G2 Nx=1
 * quad bias replica: X sits near 0.65 V with the LO off
 xqrep vbias vbias xrep gnd npn13G2 Nx=1
 xrrep xrep rsw gnd rppd w=0.5u l=45u b=0    ; 23.5 kohm
-xmrsw rsw ib gnd gnd sg13_lv_nmos w=4u l=0.5u   ; opens the replica in standby
-xcrep vbias gnd cap_cmim w=18u l=18u        ; 0.5 pF, short enough for the hold to restore vbias at pd
+* The replica closes about 30 ns after ib rises. Closed at once, it pulled vbias a
+* VBE under the hold before the mirror could lift it, and the sink cascode then
+* saw 1.6 V at the end of a fast supply ramp.
+xmrsw rsw rswg gnd gnd sg13_lv_nmos w=4u l=0.5u   ; opens the replica in standby
+xrrswg ib rswg gnd rppd w=0.5u l=190u b=0   ; 100 kohm
+xcrswg rswg gnd cap_cmim w=14u l=14u        ; 0.3 pF
+xcrep vbias gnd cap_cmim w=26u l=26u        ; 1 pF, carries the quad base current at enable before the mirror is up
 
-* estimated wire load on X, dropped once drawn
-xw_x x gnd cparasitic c=5f
-xrhold vbias vdig gnd rppd w=0.5u l=190u b=0    ; 100 kohm standby hold
+xrhold vbias hold gnd rppd w=0.5u l=190u b=0    ; 100 kohm standby hold
 * The replica keeps pulling vbias down for a while after pd rises. The clamp stops it
-* one VBE under vdig, which bounds the sink cascode's VCE.
-xqclamp vcc vdig vbias gnd npn13G2 Nx=1
-xrxhold x vdig gnd rppd w=0.5u l=38u b=0        ; 20 kohm, holds X near vdig while the bleed dies away
+* one VBE under the hold, which bounds the sink cascode's VCE.
+xqclamp vcc hold vbias gnd npn13G2 Nx=1
+* X is held from the switched vdig, not from the stack hold, because three quarters of
+* vcc is too close to the transconductor's limit once the bleed's tail is added at pd.
+xrxhold x vdig gnd rppd w=0.5u l=38u b=0        ; 20 kohm, holds X while the bleed dies away
 
 .ends mixer

@@ -1,5 +1,5 @@
 * delta-VBE PTAT bias, four 50 uA outputs
-.subckt ptat_bias vcc gnd vdig pd ib_lna ib_lo ib_mix ib_tia
+.subckt ptat_bias vcc gnd vdig hold pd ib_lna ib_lo ib_mix ib_tia
 
 * pd logic on vdig
 * pdd and pk rise slowly and fall fast. Entering standby, the mirror gate must reach vcc first,
@@ -15,7 +15,7 @@ xmkl pkl pkl gnd gnd sg13_lv_nmos w=0.3u l=3u          ; holds the cascode gates
 
 * mirror reference
 xmd pg pg vcc vcc sg13_lv_pmos w=8u l=1u
-xqcd pg vdig ed gnd npn13G2 Nx=4                        ; base at vdig keeps ed near 0.9 V in standby
+xqcd pg hold ed gnd npn13G2 Nx=4                        ; on the stack hold, so ed stays under 1.1 V in standby
 xmnd ed ca ns gnd sg13_lv_nmos w=2u l=1u
 xmen ns pdb gnd gnd sg13_lv_nmos w=2u l=1u             ; stack cuts the standby leakage of xmnd and xmst
 
@@ -42,7 +42,7 @@ xmko4 ib_tia pk no4 no4 sg13_lv_pmos w=4u l=0.5u
 * start-up
 xmpu st pk vdig vdig sg13_lv_pmos w=0.15u l=10u
 xms2 st ca gnd gnd sg13_lv_nmos w=1u l=0.5u
-xmst ed st ns gnd sg13_lv_nmos w=0.5u l=1u
+xmst ed st ns gnd sg13_lv_nmos w=0.15u l=4u                       ; weak, under the PTAT current in the cold at ff
 xcst st gnd cap_cmim w=4u l=4u                           ; holds st near ground at the enable edge
 
 * standby clamps

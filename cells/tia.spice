@@ -3,18 +3,26 @@
 .subckt tia_amp vcc gnd vdig in_p in_n src_p src_n out_p out_n ib
 
 * bias input
-xrib ib bias gnd rppd w=0.5u l=6.2u b=0         ; 3 kohm lifts the ib pin above 0.6 V
-xmib bias bias gnd gnd sg13_lv_nmos w=4u l=1u ng=2
+* npn mirrors throughout, because an NMOS tail of this width leaks about 0.7 uA at ff and
+* 85 C in standby. The pull-down drains the bias cell's own standby leakage off ib, which
+* the 12:1 tail would otherwise multiply.
+xqib ib ib eib gnd npn13G2 Nx=1
+xreib eib gnd gnd rppd w=0.5u l=1.9u b=0        ; 1.1 kohm
+xribpd ib gnd gnd rppd w=0.5u l=770u b=0        ; 400 kohm
+xcib ib gnd cap_cmim w=14u l=14u                ; 0.3 pF
 
 * PMOS reference, cascoded by an HBT held at vdig
-xmnref cascode bias gnd gnd sg13_lv_nmos w=4u l=1u ng=2
-xqref load vdig cascode gnd npn13G2 Nx=2        ; keeps the NMOS below vdig in standby
+xqnref cascode ib enref gnd npn13G2 Nx=1
+xrenref enref gnd gnd rppd w=0.5u l=1.9u b=0
+xqref load vdig cascode gnd npn13G2 Nx=2        ; keeps the sink below vdig in standby
 xmpref load load vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
+xrload load vcc gnd rppd w=0.5u l=315u b=0      ; 160 kohm, keeps the PMOS mirrors shut in standby
 
 * input pair
 xq1 out_p in_p tail gnd npn13G2 Nx=2            ; 0.3 mA each
 xq2 out_n in_n tail gnd npn13G2 Nx=2
-xmtail tail bias gnd gnd sg13_lv_nmos w=48u l=1u ng=12
+xqtail tail ib etail gnd npn13G2 Nx=6 m=2       ; 0.6 mA, 12:1
+xretail etail gnd gnd rppd w=10u l=3.3u b=0     ; 90 ohm, a small drop for headroom at slow
 xmload_p out_p load vcc vcc sg13_lv_pmos w=40u l=0.5u ng=8   ; 0.2 mA, Rf carries the rest
 xmload_n out_n load vcc vcc sg13_lv_pmos w=40u l=0.5u ng=8
 
@@ -22,12 +30,15 @@ xmload_n out_n load vcc vcc sg13_lv_pmos w=40u l=0.5u ng=8
 xmpvref vref load vcc vcc sg13_lv_pmos w=10u l=0.5u ng=2
 xrvref vref diode gnd rppd w=0.5u l=19u b=0     ; 9.7 kohm
 xqvref diode diode dsw gnd npn13G2 Nx=1
-* vref rests at vdig in standby and its switch closes about 50 ns after enable. Until
-* then xq6 carries the tail, so its emitter stays one VBE under vdig while the quad is
-* still pulling the inputs down.
-xmvsw dsw vsw gnd gnd sg13_lv_nmos w=40u l=0.3u ng=4
-xrvsw bias vsw gnd rppd w=0.5u l=190u b=0       ; 100 kohm
-xcvsw vsw gnd cap_cmim w=14u l=14u              ; 0.3 pF
+* vref rests at the hold in standby and its switch closes about 50 ns after enable.
+* Until then xq6 carries the error tail with its emitter a VBE under the hold, so it
+* sees the hold's own drop from vcc plus a VBE while the source gate is still at vcc.
+* The switch is a narrow NMOS, rated 1.65 V, because its drain rests near the hold at
+* 85 C. Its gate comes from ib, well above threshold, so 2 um will do and it leaks
+* about 30 nA at ff and 85 C.
+xmvsw dsw vsw gnd gnd sg13_lv_nmos w=2u l=0.5u
+xrvsw ib vsw gnd rppd w=0.5u l=190u b=0         ; 100 kohm
+xcvsw vsw gnd cap_cmim w=26u l=26u              ; 1 pF
 xrvhold vref vdig gnd rppd w=0.5u l=190u b=0    ; 100 kohm
 
 * input common-mode sense
@@ -43,8 +54,10 @@ xrhold_n in_n vdig gnd rppd w=0.5u l=315u b=0
 xq5 mirror sense error_p gnd npn13G2 Nx=1
 xq6 gate vref error_n gnd npn13G2 Nx=1
 xrdegen error_p error_n gnd rppd w=0.5u l=32u b=0   ; 16 kohm
-xmerr_p error_p bias gnd gnd sg13_lv_nmos w=2u l=1u ng=1
-xmerr_n error_n bias gnd gnd sg13_lv_nmos w=2u l=1u ng=1
+xqerr_p error_p ib eerr_p gnd npn13G2 Nx=1      ; 25 uA
+xqerr_n error_n ib eerr_n gnd npn13G2 Nx=1
+xreerr_p eerr_p gnd gnd rppd w=0.5u l=4u b=0    ; 2.2 kohm
+xreerr_n eerr_n gnd gnd rppd w=0.5u l=4u b=0
 xmmirror mirror mirror vcc vcc sg13_lv_pmos w=6u l=0.5u ng=1
 xmgate gate mirror vcc vcc sg13_lv_pmos w=6u l=0.5u ng=1
 

@@ -55,3 +55,20 @@ def test_missing_top_instance_fails():
     subcircuits = probes.read_subcircuits(CASES / "probes_cells")
     with pytest.raises(probes.NetlistError, match="exactly one xdut"):
         probes.rewrite("t\n* probes begin: hbt\n* probes end\n", subcircuits)
+
+
+def test_nets_below_a_drawn_cell_take_extracted_names():
+    subcircuits = probes.read_subcircuits(CASES / "probes_cells")
+    drawn = probes.drawn_cells(CASES / "probes_drawn.toml")
+    assert drawn == {"outer"}
+    text, _, _ = probes.rewrite((CASES / "probes_deck.sp").read_text(), subcircuits, drawn)
+    lines = text.splitlines()
+    assert "let vce = mx(vce, abs(v(outp)-v(xdut.xi_tail)))" in lines
+    assert not any("xdut.xi.tail" in line for line in lines)
+
+
+def test_garbled_or_missing_configuration_fails():
+    with pytest.raises(probes.NetlistError, match="probes_garbled.toml"):
+        probes.drawn_cells(CASES / "probes_garbled.toml")
+    with pytest.raises(probes.NetlistError, match="no such configuration"):
+        probes.drawn_cells(CASES / "no_such.toml")

@@ -6,14 +6,20 @@ walking the subcircuits in cells/, and the marked sections of each deck are
 rewritten: the nodes to save, the running maximum of |VCE| of every HBT, and
 the running maximum over every pair of terminals of every MOS.  With --check
 nothing is written, and a deck whose sections are stale makes it exit 1.
+
+A drawn cell (a [[cell]] of the configuration with a layout) is simulated as
+its flat extracted netlist, where the net xcore/xmix/x is called xcore.xmix_x,
+so nets below a drawn cell are named that way.
 """
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["benches/power.sp", "benches/chain.sp"]
+DECKS = ["benches/power.sp", "benches/chain.sp", "benches/sequence.sp"]
+CONFIGURATION = "signoff/rx.toml"
 BEGIN = re.compile(r"^\* probes begin: (\S+)")
 END = "* probes end"
 WIDTH = 100
@@ -52,10 +58,23 @@ def read_subcircuits(folder):
     return subcircuits
 
 
-def walk(subcircuits, name, path, mapping, hbts, mosfets):
+def drawn_cells(configuration):
+    """Names of the cells that the configuration simulates from their layout."""
+    if not configuration.is_file():
+        raise NetlistError(f"{configuration}: no such configuration")
+    try:
+        data = tomllib.loads(configuration.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{configuration}: {error}")
+    return {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+
+
+def walk(subcircuits, name, path, mapping, hbts, mosfets, drawn=frozenset(), flat=False):
     if name not in subcircuits:
         raise NetlistError(f"subcircuit {name} is not in cells/")
     ports, instances = subcircuits[name]
+    flat = flat or name in drawn
+    separator = "_" if flat else "."
 
     def net(node):
         return mapping.get(node, path + node)
@@ -71,10 +90,11 @@ def walk(subcircuits, name, path, mapping, hbts, mosfets):
             inner = subcircuits[model][0]
             if len(inner) != len(nodes):
                 raise NetlistError(f"{path}{words[0]}: {len(nodes)} nodes for {len(inner)} ports of {model}")
-            walk(subcircuits, model, path + words[0] + ".", dict(zip(inner, map(net, nodes))), hbts, mosfets)
+            walk(subcircuits, model, path + words[0] + separator, dict(zip(inner, map(net, nodes))),
+                 hbts, mosfets, drawn, flat)
 
 
-def devices(deck_text, subcircuits):
+def devices(deck_text, subcircuits, drawn=frozenset()):
     top = [line.split() for line in deck_text.splitlines() if line.lower().startswith("xdut ")]
     if len(top) != 1:
         raise NetlistError("the deck must hold exactly one xdut instance")
@@ -83,7 +103,7 @@ def devices(deck_text, subcircuits):
     ports = subcircuits[name][0]
     mapping = {port: ("0" if node in ("0", "gnd") else node) for port, node in zip(ports, nodes)}
     hbts, mosfets = [], []
-    walk(subcircuits, name, "xdut.", mapping, hbts, mosfets)
+    walk(subcircuits, name, "xdut.", mapping, hbts, mosfets, drawn)
     return hbts, mosfets
 
 
@@ -142,8 +162,8 @@ def section(kind, hbts, mosfets):
     raise NetlistError(f"unknown probe section {kind}")
 
 
-def rewrite(deck_text, subcircuits):
-    hbts, mosfets = devices(deck_text, subcircuits)
+def rewrite(deck_text, subcircuits, drawn=frozenset()):
+    hbts, mosfets = devices(deck_text, subcircuits, drawn)
     out, inside = [], None
     for line in deck_text.splitlines():
         match = BEGIN.match(line)
@@ -165,11 +185,12 @@ def main():
     parser.add_argument("--check", action="store_true", help="write nothing, fail on a stale deck")
     arguments = parser.parse_args()
     subcircuits = read_subcircuits(ROOT / "cells")
+    drawn = drawn_cells(ROOT / CONFIGURATION)
     stale = []
     for name in DECKS:
         path = ROOT / name
         text = path.read_text()
-        new, hbt_count, mos_count = rewrite(text, subcircuits)
+        new, hbt_count, mos_count = rewrite(text, subcircuits, drawn)
         if new != text:
             stale.append(name)
             if not arguments.check:
