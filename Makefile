@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain test pytest probes signoff tools deps layout layout-png
+.PHONY: all chain test pytest probes signoff tools deps layout layout-png crossings ramp-slow
 
 all: chain
 
@@ -53,3 +53,50 @@ signoff: tools layout
 	exit $$failed
 
 test: tools deps layout pytest probes signoff
+
+# Crossings of the specification's ranges, outside CI
+
+# Each entry is configuration:bench:corner:vdig. lna and tia run at -20 and 85 C whatever the
+# corner's temperature, and power adds its -20 C run, so corners that differ only in
+# temperature are run once for those benches.
+CROSSING_RUNS := \
+	crossings:power:tt:1.08,1.32 crossings:power:slow:1.32 crossings:power:fast:1.08 \
+	crossings:power:fast_low:1.08,1.32 crossings:power:ss_bcs_hot:1.08,1.32 \
+	crossings:power:ff_wcs_hot:1.08,1.32 crossings:power:fast_cold:1.08,1.32 \
+	crossings:sequence:tt:1.08,1.32 crossings:sequence:slow:1.32 crossings:sequence:fast:1.08 \
+	crossings:sequence:fast_low:1.08,1.32 crossings:sequence:ss_bcs_cold:1.08,1.32 \
+	crossings:sequence:ss_bcs_hot:1.08,1.32 crossings:sequence:ff_wcs_hot:1.08,1.32 \
+	crossings:sequence:ff_wcs_cold:1.08,1.32 crossings:sequence:fast_cold:1.08,1.32 \
+	crossings:lna:tt:1.08,1.32 crossings:lna:slow:1.32 crossings:lna:fast:1.08 \
+	crossings:lna:fast_low:1.08,1.32 crossings:lna:ss_bcs_hot:1.08,1.32 crossings:lna:ff_wcs_hot:1.08,1.32 \
+	crossings:tia:tt:1.08,1.32 crossings:tia:slow:1.32 crossings:tia:fast:1.08 \
+	crossings:tia:fast_low:1.08,1.32 crossings:tia:ss_bcs_hot:1.08,1.32 crossings:tia:ff_wcs_hot:1.08,1.32 \
+	core:core:fast_low:1.08,1.32 core:core:ss_bcs_cold:1.08,1.32 core:core:ss_bcs_hot:1.08,1.32 \
+	core:core:ff_wcs_hot:1.08,1.32 core:core:ff_wcs_cold:1.08,1.32 core:core:fast_cold:1.08,1.32 \
+	crossings:chain:slow_hot:1.08,1.32
+CROSSINGS_JOBS ?= 4
+
+# signoff sim exits 1 on a missed row and on a failed simulation alike, so the ngspice logs
+# are searched to tell them apart. The operating-point fallbacks print "stepping failed"
+# warnings in good runs, so only errors, failed measures and stalled steps are counted.
+crossings: tools layout
+	@mkdir -p build/crossings
+	@failed=""; \
+	for run in $(CROSSING_RUNS); do \
+	  IFS=: read -r config bench corner vdig <<< "$$run"; \
+	  name=$$bench-$$corner-$${vdig//,/-}; \
+	  echo "== $$bench at $$corner, vdig $$vdig"; \
+	  signoff sim crossings/$$config.toml $$bench --corner $$corner --at vdig=$$vdig --samples 0 \
+	    -j $(CROSSINGS_JOBS) --out build/crossings/$$name 2>&1 | tee build/crossings/$$name.log \
+	    || failed="$$failed $$name"; \
+	done; \
+	errors=$$(grep -ilE "^error|failed!|timestep too small" build/crossings/*/spec/*/*/run.log); \
+	if [ -n "$$errors" ]; then echo "simulator errors in:"; echo "$$errors"; fi; \
+	if [ -n "$$failed" ]; then echo "missed a row or failed:$$failed"; fi; \
+	test -z "$$failed$$errors"
+
+ramp-slow: tools layout
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml ramp_slow --corner slow,fast,slow_hot -j 3 \
+	  --out build/crossings/ramp_slow 2>&1 | tee build/crossings/ramp_slow.log
+	@! grep -ilE "^error|failed!|timestep too small" build/crossings/ramp_slow/spec/*/*/run.log

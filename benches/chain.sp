@@ -33,7 +33,9 @@ xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
 * operating point from the receiver's starting guess, small gmin and node shunts
-.options method=gear reltol=1e-4 gmin=1e-10 rshunt=1e10 noopiter
+* reltol of 1e-3 moved conversion gain and the rejection of a mismatch sample by
+* 0.02 dB or less against 1e-4 at tt and slow, and saves 15 to 30% of the time.
+.options method=gear reltol=1e-3 gmin=1e-10 rshunt=1e10 noopiter
 
 .control
 set num_threads=1

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete
 cases through it at the worst corner. The table keeps each finding that held,
 in the terms of this design, with the fix and what now covers it. Cases
 R1 to R4 came from a second reading of the plan and were checked against
-the first transistor circuits.
+the first transistor circuits. Cases RB1 to RB5 came from a review of the
+first whole receiver as built, each checked with a short run.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +104,8 @@ the first transistor circuits.
        must ramp over 2 us or longer (README, Integration). A 1 us ramp
        overstressed the LO followers.
      - project rows hbt_vce_ramp and mos_voltage_ramp (power testbench, vdig
-       ramping with vcc); vcc ahead of vdig is not simulated
+       ramping with vcc), and the sequence testbench (RB2 below); the
+       integration rule was dropped once no hold came from vdig
    * - R3
      - NMOS cascodes with their gates at vdig cannot carry the bias enabled at
        the slow corner, and in standby they hold vcc from drain to bulk or
@@ -118,7 +120,45 @@ the first transistor circuits.
        the LNA's gain at 17.21 GHz, so rejection with mismatch is never seen
        at slow or fast.
      - moderate
-     - none needed so far: outside CI the eight samples gave 42.1 to 65.6 dB
-       at slow and seven of eight gave 40.2 to 51.8 dB at fast, against 25 dB
-     - runs outside CI of the chain with eight samples at slow and at fast
-       (README, Results); not a CI row, listed in signoff/pending
+     - the eight samples now run at slow and fast in CI (RB3 below)
+     - project row lo_rejection_mismatch_corners
+   * - RB1
+     - At the enable edge an upper HBT sees vcc - hold + VBE while its base is
+       still at the standby hold. With the hold at vdig no corner paired
+       1.89 V with a vdig of 1.08 V, where the TIA error pair saw 1.61 V and
+       the LO followers, LNA cascode and mixer sink cascode 1.57 to 1.61 V.
+     - serious
+     - The stacks rest on a four-diode ladder at three quarters of vcc, so
+       the edge costs a quarter of vcc plus a VBE whatever vdig is. vref
+       rests there too, and the TIA's wide NMOS mirrors became npn mirrors.
+     - hbt_vce_standby and hbt_vce_standby_cold, and the crossings with vdig
+       at 1.08 and 1.32 V against 1.71 and 1.89 V (README, Crossings)
+   * - RB2
+     - With vcc at 0 V and vdig up, every hold and base tied to vdig
+       forward-biased a junction into the unpowered vcc rail: 2.5 mA at tt.
+     - serious
+     - No stack hold comes from vdig. The bias cell's vdig is switched off
+       while vcc is sensed to be down, and the sense latches so that it draws
+       nothing from vdig.
+     - project rows vdig_current_vcc_off, hbt_vce_sequence and
+       mos_voltage_sequence (sequence testbench)
+   * - RB3
+     - The nominal rejection at slow and fast is the floor of a symmetric
+       netlist, so those rows could not fail.
+     - moderate
+     - The eight fixed-seed samples run at slow and fast too.
+     - project row lo_rejection_mismatch_corners
+   * - RB4
+     - lo_amplitude had about 17 fF of room on each LO line, and the
+       schematic carried 5 fF.
+     - moderate
+     - The core is drawn and extracted, and the chain runs on the extracted
+       core, whose LO lines carry about 4.7 fF each.
+     - lo_amplitude on the extracted core, and the core row
+       lo_quadrature_core (mixer_core configuration)
+   * - RB5
+     - The IF clips from about -33 dBm available at tt, so IIP3 rests on the
+       TIA's output swing.
+     - moderate
+     - none yet: it belongs to the model
+     - the model's IIP3 against a two-tone run of the chain, not built yet

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the device-voltage probes of the power and chain testbenches.
+"""Writes the device-voltage probes of the testbenches listed in DECKS.
 
 Every npn13G2 and sg13_lv device under the deck's xdut instance is found by
 walking the subcircuits in cells/, and the marked sections of each deck are
@@ -18,7 +18,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["benches/power.sp", "benches/chain.sp", "benches/sequence.sp"]
+DECKS = ["benches/power.sp", "benches/chain.sp", "benches/sequence.sp", "benches/ramp_slow.sp"]
 CONFIGURATION = "signoff/rx.toml"
 BEGIN = re.compile(r"^\* probes begin: (\S+)")
 END = "* probes end"

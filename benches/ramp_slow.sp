@@ -1,0 +1,360 @@
+ramp_slow testbench: rx_ichannel after a 200 us supply ramp, then standby and enable
+.include cells/rx_ichannel.spice
+
+.param tramp=200u trise=206u tfall=212.5u tedge=100p
+
+xdut vcc_bias vcc_lna vcc_lo vcc_mix vcc_tia 0 vdig pd rf_in lo_p lo_n if_p if_n rx_ichannel
+
+* supplies ramp from 0 V, one sense source a pin
+vsup sup 0 pwl(0 0 {tramp} {vdd})
+vsense_bias sup vcc_bias 0
+vsense_lna sup vcc_lna 0
+vsense_lo sup vcc_lo 0
+vsense_mix sup vcc_mix 0
+vsense_tia sup vcc_tia 0
+vdigsup digsup 0 pwl(0 0 {tramp} {vdig})
+vsense_dig digsup vdig 0
+
+* pd: low through the ramp, standby, then enable
+vpd pdsrc 0 pwl(0 0 {trise} 0 {trise+tedge} {vdig} {tfall} {vdig} {tfall+tedge} 0)
+xrpd pdsrc pd 0 rppd w=1u l=3.6u b=0
+
+* RF and LO off
+xrrf rf_in 0 0 rsil w=1u l=7u b=0
+xrlop lo_p 0 0 rsil w=1u l=3.5u b=0
+xrlon lo_n 0 0 rsil w=1u l=3.5u b=0
+
+* IF load
+xrif if_p if_n 0 rppd w=1u l=37u b=0
+xcifp if_p 0 cap_cmim w=36.5u l=36.5u
+xcifn if_n 0 cap_cmim w=36.5u l=36.5u
+
+.option method=gear reltol=1e-4
+.save i(vsense_bias) i(vsense_lna) i(vsense_lo) i(vsense_mix) i(vsense_tia) i(vsense_dig)
++ v(pd) v(vdig) v(xdut.xbias.eb) v(xdut.xcore.xmix_x) v(xdut.emit)
+* probes begin: netlist-save
+.save v(if_n) v(if_p) v(pd) v(vcc_bias) v(vcc_lna) v(vcc_lo) v(vcc_mix) v(vcc_tia) v(vdig)
++ v(xdut.hold) v(xdut.ib_lna) v(xdut.ib_lo) v(xdut.ib_mix) v(xdut.ib_tia) v(xdut.lob_n)
++ v(xdut.lob_p) v(xdut.pd_core) v(xdut.quad_n) v(xdut.quad_p) v(xdut.rf) v(xdut.vdig_on)
++ v(xdut.xbias.ca) v(xdut.xbias.eb) v(xdut.xbias.ed) v(xdut.xbias.na) v(xdut.xbias.nb)
++ v(xdut.xbias.no1) v(xdut.xbias.no2) v(xdut.xbias.no3) v(xdut.xbias.no4) v(xdut.xbias.ns)
++ v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pg) v(xdut.xbias.pk) v(xdut.xbias.pkl)
++ v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias) v(xdut.xcore.xmix_bleed)
++ v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm) v(xdut.xcore.xmix_eref) v(xdut.xcore.xmix_esink)
++ v(xdut.xcore.xmix_pgate) v(xdut.xcore.xmix_rsw) v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x)
++ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d1) v(xdut.xhold.d2) v(xdut.xhold.det) v(xdut.xhold.en)
++ v(xdut.xhold.nand) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xlna.b2) v(xdut.xlna.c1)
++ v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1) v(xdut.xlna.p1)
++ v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2) v(xdut.xlo.ecs_n)
++ v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2) v(xdut.xlo.pgate)
++ v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode)
++ v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p) v(xdut.xtia.xamp.eib)
++ v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p)
++ v(xdut.xtia.xamp.etail) v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror)
++ v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
+* probes end
+
+.control
+set num_threads=1
+tran 1n 215u 0 5n uic
+
+* windows
+* The ramp ends at 200 us and is read 6 us later, just before pd rises. Final values are
+* taken 2.3 us after pd falls, as in the power testbench.
+let tramp = 200u
+let trise = 206u
+let tfall = 212.5u
+let standby = time ge trise
+let ramp = time lt trise
+let rising = time le tramp
+let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
+define mx(a, b) (a + b + abs(a - b)) / 2
+
+* core current from the drop across the core resistor
+meas tran eb_ramp avg v(xdut.xbias.eb) from=205.8u to=206u
+meas tran eb_pd avg v(xdut.xbias.eb) from=214.8u to=215u
+
+* standby current of every supply pin
+let isum = i(vsense_bias) + i(vsense_lna) + i(vsense_lo) + i(vsense_mix) + i(vsense_tia) + i(vsense_dig)
+meas tran istandby avg isum from=212.3u to=212.5u
+
+* settling of each vcc pin after pd falls
+let tlast = 0
+foreach pin bias lna lo mix tia
+  meas tran ifinal avg i(vsense_$pin) from=214.8u to=215u
+  let outside = abs(i(vsense_$pin) - ifinal) gt 0.02 * abs(ifinal)
+  let tbad = vecmax(time * outside * (time ge tfall))
+  if tbad > tlast
+    let tlast = tbad
+  end
+end
+
+* transconductor headroom with the LO off
+let gm_vce_t = v(xdut.xcore.xmix_x) - v(xdut.emit)
+meas tran gm_vce avg gm_vce_t from=214.8u to=215u
+
+* largest npn13G2 VCE
+* probes begin: hbt
+let vce = 0 * time
+let vce = mx(vce, abs(v(vcc_bias)-v(xdut.hold)))
+let vce = mx(vce, abs(v(xdut.hold)-v(xdut.xhold.d1)))
+let vce = mx(vce, abs(v(xdut.xhold.d1)-v(xdut.xhold.d2)))
+let vce = mx(vce, abs(v(xdut.xhold.d2)))
+let vce = mx(vce, abs(v(vcc_bias)-v(xdut.xhold.det)))
+let vce = mx(vce, abs(v(xdut.xhold.det)-v(vcc_bias)))
+let vce = mx(vce, abs(v(xdut.xbias.pg)-v(xdut.xbias.ed)))
+let vce = mx(vce, abs(v(xdut.xbias.ca)))
+let vce = mx(vce, abs(v(xdut.xbias.vb)-v(xdut.xbias.eb)))
+let vce = mx(vce, abs(v(xdut.ib_lna)-v(xdut.xlna.ed)))
+let vce = mx(vce, abs(v(xdut.xlna.c1)-v(xdut.xlna.e1)))
+let vce = mx(vce, abs(v(xdut.rf)-v(xdut.xlna.c1)))
+let vce = mx(vce, abs(v(xdut.xlna.p1)-v(xdut.xlna.e4)))
+let vce = mx(vce, abs(v(xdut.xlna.p2)-v(xdut.xlna.p1)))
+let vce = mx(vce, abs(v(xdut.xlna.n1)))
+let vce = mx(vce, abs(v(xdut.xlo.c_p)-v(xdut.lob_p)))
+let vce = mx(vce, abs(v(xdut.xlo.c_n)-v(xdut.lob_n)))
+let vce = mx(vce, abs(v(xdut.lob_p)-v(xdut.xlo.ecs_p)))
+let vce = mx(vce, abs(v(xdut.lob_n)-v(xdut.xlo.ecs_n)))
+let vce = mx(vce, abs(v(xdut.ib_lo)-v(xdut.xlo.eref)))
+let vce = mx(vce, abs(v(xdut.xlo.cs1)-v(xdut.xlo.es1)))
+let vce = mx(vce, abs(v(xdut.xlo.pgate)-v(xdut.xlo.cs1)))
+let vce = mx(vce, abs(v(xdut.xlo.vlob)-v(xdut.xlo.cs2)))
+let vce = mx(vce, abs(v(xdut.xlo.cs2)-v(xdut.xlo.es2)))
+let vce = mx(vce, abs(v(xdut.ib_mix)-v(xdut.xcore.xmix_eref)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_x)-v(xdut.xcore.xmix_egm)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_csink)-v(xdut.xcore.xmix_esink)))
+let vce = mx(vce, abs(v(xdut.xcore.xmix_pgate)-v(xdut.xcore.xmix_csink)))
+let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_p)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.quad_n)-v(xdut.xcore.xmix_x)))
+let vce = mx(vce, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix_xrep)))
+let vce = mx(vce, abs(v(vcc_mix)-v(xdut.xcore.vbias)))
+let vce = mx(vce, abs(v(xdut.ib_tia)-v(xdut.xtia.xamp.eib)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.cascode)-v(xdut.xtia.xamp.enref)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.load)-v(xdut.xtia.xamp.cascode)))
+let vce = mx(vce, abs(v(if_p)-v(xdut.xtia.xamp.tail)))
+let vce = mx(vce, abs(v(if_n)-v(xdut.xtia.xamp.tail)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.tail)-v(xdut.xtia.xamp.etail)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.diode)-v(xdut.xtia.xamp.dsw)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.mirror)-v(xdut.xtia.xamp.error_p)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.error_n)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.error_p)-v(xdut.xtia.xamp.eerr_p)))
+let vce = mx(vce, abs(v(xdut.xtia.xamp.error_n)-v(xdut.xtia.xamp.eerr_n)))
+* probes end
+let vce_max = vecmax(vce * standby)
+let vce_ramp = vecmax(vce * ramp)
+let vce_ramp_at = vecmax(time * (vce * ramp ge vce_ramp))
+let vce_rising = vecmax(vce * rising)
+
+* largest sg13_lv terminal pair
+* probes begin: mos
+let vmos = 0 * time
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(pd)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(pd)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)-v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ns)-v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.na)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.na)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)-v(xdut.xbias.na)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.na)))
+let vmos = mx(vmos, abs(v(xdut.xbias.nb)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.nb)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.vb)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.xbias.vb)-v(xdut.xbias.nb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.nb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no1)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no1)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.ib_lna)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.ib_lna)-v(xdut.xbias.no1)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no1)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no2)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no2)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.ib_lo)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.ib_lo)-v(xdut.xbias.no2)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no2)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no3)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no3)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.ib_mix)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.ib_mix)-v(xdut.xbias.no3)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no3)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no4)-v(xdut.xbias.pg)))
+let vmos = mx(vmos, abs(v(xdut.xbias.no4)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.ib_tia)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.ib_tia)-v(xdut.xbias.no4)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.xbias.no4)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pk)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pk)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.st)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ed)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ns)))
+let vmos = mx(vmos, abs(v(xdut.xbias.vb)-v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.vb)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)-v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xbias.st)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
+let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(xdut.xlna.p2)))
+let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(vcc_lna)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
+let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.p2)))
+let vmos = mx(vmos, abs(v(xdut.xlna.n0)-v(xdut.xlna.b2)))
+let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(xdut.xlna.b2)))
+let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
+let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(xdut.xlo.pgate)))
+let vmos = mx(vmos, abs(v(xdut.xlo.top)-v(vcc_lo)))
+let vmos = mx(vmos, abs(v(xdut.xlo.pgate)-v(vcc_lo)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_bleed)-v(xdut.xcore.xmix_pgate)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_bleed)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(xdut.xcore.xmix_pgate)))
+let vmos = mx(vmos, abs(v(xdut.xcore.vbias)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_pgate)-v(vcc_mix)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rsw)-v(xdut.xcore.xmix_rswg)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rsw)))
+let vmos = mx(vmos, abs(v(xdut.xcore.xmix_rswg)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(if_p)-v(xdut.xtia.xamp.load)))
+let vmos = mx(vmos, abs(v(if_p)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(if_n)-v(xdut.xtia.xamp.load)))
+let vmos = mx(vmos, abs(v(if_n)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.vref)-v(xdut.xtia.xamp.load)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.vref)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.load)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.dsw)-v(xdut.xtia.xamp.vsw)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.dsw)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.vsw)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.mirror)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(xdut.xtia.xamp.mirror)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.mirror)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.quad_p)-v(xdut.xtia.xamp.gate)))
+let vmos = mx(vmos, abs(v(xdut.quad_p)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.quad_n)-v(xdut.xtia.xamp.gate)))
+let vmos = mx(vmos, abs(v(xdut.quad_n)-v(vcc_tia)))
+let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
+* probes end
+let vmos_max = vecmax(vmos * standby)
+let vmos_ramp = vecmax(vmos * ramp)
+let vmos_ramp_at = vecmax(time * (vmos * ramp ge vmos_ramp))
+let vmos_rising = vecmax(vmos * rising)
+
+let standby_ua = istandby * 1e6
+echo "standby_ua = $&standby_ua"
+echo "vce_max_v = $&vce_max"
+echo "mos_v_max = $&vmos_max"
+echo "vce_ramp_v = $&vce_ramp"
+echo "mos_ramp_v = $&vmos_ramp"
+echo "vce_rising_v = $&vce_rising"
+echo "mos_rising_v = $&vmos_rising"
+let vce_ramp_us = vce_ramp_at * 1e6
+let mos_ramp_us = vmos_ramp_at * 1e6
+echo "vce_ramp_us = $&vce_ramp_us"
+echo "mos_ramp_us = $&mos_ramp_us"
+echo "gm_vce_v = $&gm_vce"
+let ratio_ramp = eb_ramp / dvbe
+let ratio_pd = eb_pd / dvbe
+echo "core_ramp_of_design = $&ratio_ramp"
+echo "core_pd_of_design = $&ratio_pd"
+
+* A dead core settles instantly and gives a ratio of one, so neither figure is printed
+* unless both starts reach half of VT ln 8 across the core resistor.
+if (ratio_ramp > 0.5) & (ratio_pd > 0.5)
+  let startup_ratio = eb_ramp / eb_pd
+  let settle_us = (tlast - tfall) * 1e6
+  echo "startup_ratio = $&startup_ratio"
+  echo "settle_us = $&settle_us"
+else
+  echo "dead core: no startup_ratio and no settle_us"
+end
+.endc
+.end
