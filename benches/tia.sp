@@ -66,9 +66,10 @@ save hold xbias.eb xbias.st vbias_pin#branch vopen_pin#branch vclosed_pin#branch
 * operating point by a supply-ramp transient
 * Newton, gmin and source stepping fail at most corners, and a transient op with fixed
 * supplies stops on 'timestep too small' in the bias cell. The 2 us ramp that follows
-* them lands on the biased state. Its step is 2 ns, because with 10 ns the ramp stopped
-* on 'timestep too small' in the hold ladder at ff, worst-case passives and -20 C.
-optran 1 1 1 2n 4u 2u
+* them lands on the biased state. Its step is 1 ns: with 10 ns the ramp stopped on
+* 'timestep too small' in the hold ladder at ff, worst-case passives and -20 C, and
+* with 2 ns in the top diode of the hold ladder at the fast corner and 85 C.
+optran 1 1 1 1n 4u 2u
 
 * Every analysis starts from a reset. After an operating point found by the ramp,
 * ngspice-45 leaves every source at 0 V for the next analysis, which then solves an

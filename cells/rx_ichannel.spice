@@ -15,7 +15,7 @@ xtia vcc_tia gnd hold quad_p quad_n if_p if_n ib_tia tia
 * transconductor degeneration, off core
 xle emit gnd coil l=0.25n
 
-* estimated wire loads, removed once the core is drawn
+* estimated wire loads between the blocks, outside the drawn core
 xw_rf rf gnd cparasitic c=15f
 xw_lob_p lob_p gnd cparasitic c=10f
 xw_lob_n lob_n gnd cparasitic c=10f

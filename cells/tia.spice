@@ -46,9 +46,14 @@ xrsense_p in_p sense gnd rppd w=0.5u l=96u b=0  ; 50 kohm
 xrsense_n in_n sense gnd rppd w=0.5u l=96u b=0
 
 * Standby holds go on the inputs, not on sense, so that their current
-* never flows through the sense resistors and shifts the common mode.
-xrhold_p in_p vdig gnd rppd w=0.5u l=315u b=0   ; 160 kohm
-xrhold_n in_n vdig gnd rppd w=0.5u l=315u b=0
+* never flows through the sense resistors and shifts the common mode. They
+* return to vref, which rests at the hold in standby and is the loop's target
+* when enabled, so they carry almost no current then. Returned to the hold, they
+* let the input common mode move the hold, which is high impedance when enabled,
+* and through the bias cell's cascodes ib and vref with it: at ff and 85 C that
+* cancelled all but 1.6 of the common-mode loop gain at 10 kHz.
+xrhold_p in_p vref gnd rppd w=0.5u l=315u b=0   ; 160 kohm
+xrhold_n in_n vref gnd rppd w=0.5u l=315u b=0
 
 * error amplifier, degenerated so the loop crosses below the source pole
 xq5 mirror sense error_p gnd npn13G2 Nx=1
