@@ -41,12 +41,35 @@ save v(rf_in) v(xdut.rf) i(vlna_pin)
 * Newton starts from the receiver's guess. Where it and the stepping fail, a 2 us
 * supply ramp lands on the biased state. After such a ramp ngspice-45 leaves every
 * source at 0 V for the next analysis, so each analysis starts from a reset and every
-* operating point is checked.
-optran 1 1 1 2n 4u 2u
+* operating point is checked. A ramp can also end on the right node voltages with
+* every npn13G2's gpi and gmu many times too large for its base current (seen in the
+* TIA testbench, where 1 ns and 2 ns ramp steps gave node voltages within 16 uV and
+* gpi 88 times apart), so each analysis checks Q1's gpi against ib/VT on its own
+* operating point and repeats with the next ramp step when it is off.
 
 * input match and gain, 10 MHz steps from a 1 V source EMF
-reset
-ac lin 21 17.1g 17.3g
+set ok = 0
+foreach step 2n 1n 0.5n
+  if $ok = 0
+    reset
+    optran 1 1 1 $step 4u 2u
+    ac lin 21 17.1g 17.3g
+    let ratio = @q.xdut.xlna.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xdut.xlna.xq1.qnpn13g2[ib]
+    if ratio > 0.5 and ratio < 4
+      set ok = 1
+      set ac_plot = $curplot
+      setplot previous
+      set ac_op = $curplot
+    else
+      echo "note: ac: Q1 gpi at $&ratio times ib/VT after the $step ramp, repeated"
+    end
+  end
+end
+if $ok = 0
+  echo "error: ac: no operating point with Q1's gpi within 0.5 to 4 times ib/VT"
+  quit 1
+end
+setplot $ac_plot
 let s11 = db(2*v(rf_in) - 1)
 let gain = db(v(xdut.rf)/0.5)
 let s11_worst = vecmax(s11)
@@ -63,10 +86,30 @@ set gain_text = "$&gain_at"
 * noise figure at 17.2 GHz, the middle point
 * .noise needs its vectors saved, so the save list above is widened first.
 save all
-reset
-noise v(xdut.rf) vrf lin 3 17.19g 17.21g
+set ok = 0
+foreach step 2n 1n 0.5n
+  if $ok = 0
+    reset
+    optran 1 1 1 $step 4u 2u
+    noise v(xdut.rf) vrf lin 3 17.19g 17.21g
+    let ratio = @q.xdut.xlna.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xdut.xlna.xq1.qnpn13g2[ib]
+    if ratio > 0.5 and ratio < 4
+      set ok = 1
+      setplot previous
+      set noise_plot = $curplot
+      setplot previous
+      set noise_op = $curplot
+    else
+      echo "note: noise: Q1 gpi at $&ratio times ib/VT after the $step ramp, repeated"
+    end
+  end
+end
+if $ok = 0
+  echo "error: noise: no operating point with Q1's gpi within 0.5 to 4 times ib/VT"
+  quit 1
+end
 
-setplot previous
+setplot $noise_plot
 let nf = 10*log10(1 + inoise_spectrum[1]^2/(4*1.380649e-23*290*50))
 let fnoise = frequency[1]
 if abs(fnoise - 17.2e9) > 1e6
@@ -76,7 +119,7 @@ end
 set nf_text = "$&nf"
 
 * LNA bias on the operating point of both analyses
-foreach point op1 op2
+foreach point $ac_op $noise_op
   setplot $point
   let ilna = -i(vlna_pin)
   if ilna < 1.5e-3 or ilna > 6e-3

@@ -66,51 +66,162 @@ save hold xbias.eb xbias.st vbias_pin#branch vopen_pin#branch vclosed_pin#branch
 * operating point by a supply-ramp transient
 * Newton, gmin and source stepping fail at most corners, and a transient op with fixed
 * supplies stops on 'timestep too small' in the bias cell. The 2 us ramp that follows
-* them lands on the biased state. Its step is 1 ns: with 10 ns the ramp stopped on
-* 'timestep too small' in the hold ladder at ff, worst-case passives and -20 C, and
+* them lands on the biased state. Its step is 1 ns first: with 10 ns the ramp stopped
+* on 'timestep too small' in the hold ladder at ff, worst-case passives and -20 C, and
 * with 2 ns in the top diode of the hold ladder at the fast corner and 85 C.
-optran 1 1 1 1n 4u 2u
-
+*
 * Every analysis starts from a reset. After an operating point found by the ramp,
 * ngspice-45 leaves every source at 0 V for the next analysis, which then solves an
 * unpowered circuit without a warning. The reset also clears the ac magnitudes.
+*
+* A second ngspice trap: at tt, 85 C and vdig 1.08 V the ramp with a 1 ns step ended
+* on node voltages within 16 uV of those after a 2 ns step, but with gpi and gmu of
+* every npn13G2 about 88 times too large for their base current, so the ac runs
+* linearized a circuit that does not exist (differential loop gain 0.42 instead of
+* 18). Each analysis therefore checks the input pair's gpi against ib/VT on its own
+* operating point (about 1 to 2 when sound, 64 in that run), and repeats with the
+* next ramp step when it is off. The limits are 0.5 and 4.
 
-* differential loop, voltage then current injection
-reset
-alter @vdm_p[acmag]=1
-alter @vdm_n[acmag]=1
-alter @vdm_n[acphase]=180
-ac dec 40 1e4 1e11
-reset
-alter @idm_p[acmag]=1
-alter @idm_n[acmag]=1
-alter @idm_n[acphase]=180
-ac dec 40 1e4 1e11
+* differential loop, voltage injection
+set ok = 0
+foreach step 1n 2n 0.5n
+  if $ok = 0
+    reset
+    optran 1 1 1 $step 4u 2u
+    alter @vdm_p[acmag]=1
+    alter @vdm_n[acmag]=1
+    alter @vdm_n[acphase]=180
+    ac dec 40 1e4 1e11
+    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
+    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
+    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
+      set ok = 1
+      set dmv_ac = $curplot
+      setplot previous
+      set dmv_op = $curplot
+    else
+      echo "note: dmv: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
+    end
+  end
+end
+if $ok = 0
+  echo "error: dmv: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
+  quit 1
+end
 
-* common-mode loop, same pair of runs
-reset
-alter @vcm_p[acmag]=1
-alter @vcm_n[acmag]=1
-ac dec 40 1e4 1e11
-reset
-alter @icm_p[acmag]=1
-alter @icm_n[acmag]=1
-ac dec 40 1e4 1e11
+* differential loop, current injection
+set ok = 0
+foreach step 1n 2n 0.5n
+  if $ok = 0
+    reset
+    optran 1 1 1 $step 4u 2u
+    alter @idm_p[acmag]=1
+    alter @idm_n[acmag]=1
+    alter @idm_n[acphase]=180
+    ac dec 40 1e4 1e11
+    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
+    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
+    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
+      set ok = 1
+      set dmi_ac = $curplot
+      setplot previous
+      set dmi_op = $curplot
+    else
+      echo "note: dmi: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
+    end
+  end
+end
+if $ok = 0
+  echo "error: dmi: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
+  quit 1
+end
+
+* common-mode loop, voltage injection
+set ok = 0
+foreach step 1n 2n 0.5n
+  if $ok = 0
+    reset
+    optran 1 1 1 $step 4u 2u
+    alter @vcm_p[acmag]=1
+    alter @vcm_n[acmag]=1
+    ac dec 40 1e4 1e11
+    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
+    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
+    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
+      set ok = 1
+      set cmv_ac = $curplot
+      setplot previous
+      set cmv_op = $curplot
+    else
+      echo "note: cmv: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
+    end
+  end
+end
+if $ok = 0
+  echo "error: cmv: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
+  quit 1
+end
+
+* common-mode loop, current injection
+set ok = 0
+foreach step 1n 2n 0.5n
+  if $ok = 0
+    reset
+    optran 1 1 1 $step 4u 2u
+    alter @icm_p[acmag]=1
+    alter @icm_n[acmag]=1
+    ac dec 40 1e4 1e11
+    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
+    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
+    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
+      set ok = 1
+      set cmi_ac = $curplot
+      setplot previous
+      set cmi_op = $curplot
+    else
+      echo "note: cmi: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
+    end
+  end
+end
+if $ok = 0
+  echo "error: cmi: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
+  quit 1
+end
 
 * transimpedance, 1 A into in_n and out of in_p of the closed copy
-reset
-alter @iin_p[acmag]=1
-alter @iin_p[acphase]=180
-alter @iin_n[acmag]=1
-ac lin 1 10e6 10e6
+set ok = 0
+foreach step 1n 2n 0.5n
+  if $ok = 0
+    reset
+    optran 1 1 1 $step 4u 2u
+    alter @iin_p[acmag]=1
+    alter @iin_p[acphase]=180
+    alter @iin_n[acmag]=1
+    ac lin 1 10e6 10e6
+    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
+    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
+    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
+      set ok = 1
+      set zt_ac = $curplot
+      setplot previous
+      set zt_op = $curplot
+    else
+      echo "note: zt: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
+    end
+  end
+end
+if $ok = 0
+  echo "error: zt: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
+  quit 1
+end
 
 * bias check on the operating point of every analysis
-* Each ac solves its own operating point, which keepopinfo saves as op1 to op5. In the
+* Each ac solves its own operating point, which keepopinfo saves beside it. In the
 * cold at tt and ff the bias cell has a second stable state, with its start-up stuck on
 * and 1.2 to 1.9 times the core current, so the start-up node is checked with the core
 * drop. A dead core or TIA still leaves the TIA inputs near the hold rail through the
 * standby holds, so the supply currents are checked as well as the input voltages.
-foreach point op1 op2 op3 op4 op5
+foreach point $dmv_op $dmi_op $cmv_op $cmi_op $zt_op
   setplot $point
   let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
   let core = v(xbias.eb) / dvbe
@@ -138,17 +249,17 @@ foreach point op1 op2 op3 op4 op5
 end
 
 * Tian's loop gain from the half-circuit quantities
-setplot ac1
-let vx1 = (ac1.v(fb_p) - ac1.v(fb_n)) / 2
-let ix1 = (ac1.i(vdm_p) - ac1.i(vdm_n)) / 2
-let vx2 = (ac2.v(fb_p) - ac2.v(fb_n)) / 2
-let ix2 = (ac2.i(vdm_p) - ac2.i(vdm_n)) / 2
+setplot $dmv_ac
+let vx1 = ({$dmv_ac}.v(fb_p) - {$dmv_ac}.v(fb_n)) / 2
+let ix1 = ({$dmv_ac}.i(vdm_p) - {$dmv_ac}.i(vdm_n)) / 2
+let vx2 = ({$dmi_ac}.v(fb_p) - {$dmi_ac}.v(fb_n)) / 2
+let ix2 = ({$dmi_ac}.i(vdm_p) - {$dmi_ac}.i(vdm_n)) / 2
 let tdm = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
 
-let vx1 = (ac3.v(quad_p) + ac3.v(quad_n)) / 2
-let ix1 = (ac3.i(vcm_p) + ac3.i(vcm_n)) / 2
-let vx2 = (ac4.v(quad_p) + ac4.v(quad_n)) / 2
-let ix2 = (ac4.i(vcm_p) + ac4.i(vcm_n)) / 2
+let vx1 = ({$cmv_ac}.v(quad_p) + {$cmv_ac}.v(quad_n)) / 2
+let ix1 = ({$cmv_ac}.i(vcm_p) + {$cmv_ac}.i(vcm_n)) / 2
+let vx2 = ({$cmi_ac}.v(quad_p) + {$cmi_ac}.v(quad_n)) / 2
+let ix2 = ({$cmi_ac}.i(vcm_p) + {$cmi_ac}.i(vcm_n)) / 2
 let tcm = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
 
 * Phase margin at the first unity crossing. A loop that never crosses, or
@@ -182,7 +293,7 @@ else
 end
 
 * transimpedance
-setplot ac5
+setplot $zt_ac
 let zt = real(v(out_p) - v(out_n))
 
 echo "zt_ohm = $&zt"

@@ -6,7 +6,8 @@ cases through it at the worst corner. The table keeps each finding that held,
 in the terms of this design, with the fix and what now covers it. Cases
 R1 to R4 came from a second reading of the plan and were checked against
 the first transistor circuits. Cases RB1 to RB5 came from a review of the
-first whole receiver as built, each checked with a short run.
+first whole receiver as built, each checked with a short run, and RB6 to RB8
+from the work that closed that review.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +163,34 @@ first whole receiver as built, each checked with a short run.
      - moderate
      - none yet: it belongs to the model
      - the model's IIP3 against a two-tone run of the chain, not built yet
+   * - RB6
+     - The README said that any supply ramp of 2 us or longer is safe, and
+       only 1 and 2 us ramps had been simulated.
+     - moderate
+     - A 200 us ramp of vcc and vdig with pd low was simulated at slow, fast
+       and ss at 85 C; it ends biased with every device inside its ratings.
+       The claim is bounded to what was shown: the 2 us ramp itself misses
+       its ratings at slow and at the cold crossings.
+     - the slow-ramp testbench outside CI (make ramp-slow), README Crossings
+       and Integration, and the pending ramp rows
+   * - RB7
+     - The TIA's stability testbench biased the mixer and TIA from kit
+       resistors, so its phase margins were taken at currents that were not
+       PTAT.
+     - moderate
+     - The testbench biases both copies from standby_hold and ptat_bias as in
+       the receiver, and checks the bias of every analysis' operating point
+       before it prints a figure.
+     - tia_dm_phase_margin and tia_cm_phase_margin, on the real bias
+   * - RB8
+     - With the real bias, the TIA's common-mode loop gain at the fast
+       corner and 85 C was 1.6 at 10 kHz: the input holds returned to the
+       stack hold, which is high impedance when enabled, so the input common
+       mode moved the hold, the bias current and vref with it.
+     - serious
+     - The input holds return to vref, which rests at the hold in standby.
+       The loop gain there rose to 21.6. The price is a slower hold of the
+       TIA inputs after a fast supply ramp (hbt_vce_ramp at tt rose from
+       1.42 to 1.53 V, a row already pending).
+     - tia_cm_phase_margin at every corner and both temperatures, and the
+       TIA crossings at 85 C (README, Crossings)

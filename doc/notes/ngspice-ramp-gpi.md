@@ -1,0 +1,9 @@
+# Small-signal parameters after the supply-ramp operating point
+
+The TIA crossings at 85 C with vdig 1.08 V (tt, fast_low and ff_wcs_hot) printed no phase margin: the differential loop gain was 0.42 at 10 kHz instead of about 18, although every operating point passed the testbench's bias check. The same deck with a 2 ns step in the supply ramp of optran instead of 1 ns gave a differential loop gain of 17.9 and a common-mode loop gain of 41, with phase margins of 89.8 and 80.3 degrees.
+
+The two operating points were compared node by node (`print all` after each `op`): no node differed by more than 16 uV. `show all` then compared every device. The currents, gm, go and capacitances of every npn13G2 agreed, but gpi and gmu of every npn13G2 in the circuit were 88 times larger after the 1 ns ramp. For the TIA's input pair that is a small-signal beta of 8 against a large-signal beta of 561. The ac runs therefore linearized a circuit that does not exist. The factor is the same for every device, so it is a state of the simulator left by the route to the operating point, not a second state of the circuit. The route is: Newton, gmin stepping and source stepping fail, then the ramp succeeds; with gmin and source stepping turned off the ramp itself failed.
+
+Since the node voltages cannot show it, the tia and lna testbenches now check a small-signal parameter against a large-signal one on the operating point of each analysis: gpi times VT over the base current of the TIA input pair (both copies) and of the LNA's Q1. It is 1 to 2 when sound and was 64 in the failing run. Outside 0.5 to 4 the analysis is repeated after a ramp with the next step (1, 2 then 0.5 ns for the TIA; 2, 1 then 0.5 ns for the LNA), and if no step gives a sound point the testbench prints no figure and fails. The chain and power testbenches are transients, which re-evaluate every device at each step, so this state cannot reach their figures.
+
+Figures of the TIA testbench taken before this check may rest on the bad state. At the tt corner at 85 C the common-mode phase margin was 76.7 degrees after a 2 ns ramp and 86.3 degrees after a 1 ns ramp on the same cells; the checked testbench settles which of the two is sound.
