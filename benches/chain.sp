@@ -33,10 +33,10 @@ xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
 * operating point from the receiver's starting guess, small gmin and node shunts
-* Transient: trapezoidal steps of at most 5 ps (11 a period at 17.21 GHz), 20 ns
+* Transient: trapezoidal steps of at most 5 ps (11 a period at 17.21 GHz), 15 ns
 * of settling, then one IF period. Against Gear steps of 2 ps and 30 ns of
 * settling this moved conversion gain and the rejection of mismatch samples by
-* 0.16 dB or less at tt and slow (README, CPU time), at 40% of the CPU time.
+* 0.16 dB or less at tt and slow (README, CPU time), at about half the CPU time.
 * Trapezoidal runs from 2 to 8 ps suggest that Gear's damping at 17 GHz had
 * cost about 0.1 to 0.5 dB of those figures at 2 ps.
 .options method=trap reltol=1e-3 gmin=1e-10 rshunt=1e10 noopiter
@@ -76,21 +76,24 @@ save v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
 * Newton starts from the receiver's guess (benches/rx_nodeset.inc). Where it and the
 * stepping fail, a 2 us supply ramp lands on the biased state. After such a ramp
 * ngspice-45 leaves every source at 0 V for the next analysis, so each transient starts
-* from a reset and checks the bias on its own.
-optran 1 1 1 2n 4u 2u
+* from a reset and checks the bias on its own. The ramp's step is 0.5 ns: with 2 ns
+* the ramp stopped on 'timestep too small' at fast and at one fast mismatch sample,
+* and with 1 ns at another, while 0.5 ns found the operating point of all 28 runs
+* that CI makes.
+optran 1 1 1 0.5n 4u 2u
 
 * wanted tone
 reset
-tran 5p 120n 15n 5p
+tran 5p 115n 10n 5p
 let ifout = v(if_p) - v(if_n)
 wrdata if_rf.txt ifout
 
-meas tran icc_bias avg i(vbias_pin) from=20n to=120n
-meas tran icc_lna avg i(vlna_pin) from=20n to=120n
-meas tran icc_lo avg i(vlo_pin) from=20n to=120n
-meas tran icc_mix avg i(vmix_pin) from=20n to=120n
-meas tran icc_tia avg i(vtia_pin) from=20n to=120n
-meas tran idig avg i(vdig_pin) from=20n to=120n
+meas tran icc_bias avg i(vbias_pin) from=15n to=115n
+meas tran icc_lna avg i(vlna_pin) from=15n to=115n
+meas tran icc_lo avg i(vlo_pin) from=15n to=115n
+meas tran icc_mix avg i(vmix_pin) from=15n to=115n
+meas tran icc_tia avg i(vtia_pin) from=15n to=115n
+meas tran idig avg i(vdig_pin) from=15n to=115n
 * a dead bias core would pass the device rows, so nothing is printed without it
 if icc_bias > -0.2m
   echo "error: bias cell draws $&icc_bias A, the receiver is not biased"
@@ -98,7 +101,7 @@ if icc_bias > -0.2m
 end
 
 * IF output offset, differential DC over the same window
-meas tran if_offset avg ifout from=20n to=120n
+meas tran if_offset avg ifout from=15n to=115n
 let if_offset_mv = 1e3 * if_offset
 echo "if_offset_mv = $&if_offset_mv"
 
@@ -350,8 +353,8 @@ echo "mos_v_max = $&mos_max"
 * image tone at LO plus 10 MHz
 reset
 alter @vrf[sin] = [ 0 2m 8.61g ]
-tran 5p 120n 15n 5p
-meas tran icc_bias avg i(vbias_pin) from=20n to=120n
+tran 5p 115n 10n 5p
+meas tran icc_bias avg i(vbias_pin) from=15n to=115n
 if icc_bias > -0.2m
   echo "error: bias cell draws $&icc_bias A in the image run, the receiver is not biased"
   quit 1
