@@ -5,134 +5,337 @@ running from 1.71 to 1.89 V over -20 to 85 C. A 17.21 GHz tone at the antenna pi
 comes out as a 10 MHz differential IF, with the LO at 8.6 GHz, half the RF, so LO
 self-mixing lands away from DC. The circuits are hand-written ngspice subcircuits on
 the kit's npn13G2, sg13_lv MOS, rppd, rsil and cap_cmim, with coils as a lumped model
-of Q 15. Only the I channel is built in this release.
+of Q 15. The mixer core is drawn by a klayout.db script and simulated from its
+extracted netlist. Only the I channel is built in this release.
 
 ```
  rf_in ──[lna]── rf ──┐                                   ┌── if_p
                       ├─[mixer_core: polyphase + mixer]─[tia]
- lo_p/lo_n ─[lo_buffer]┘                                   └── if_n
- pd, vdig ──[ptat_bias]── ib_lna, ib_lo, ib_mix, ib_tia
+ lo_p/lo_n ─[lo_buffer]┘      (drawn, extracted)          └── if_n
+ pd, vdig ──[standby_hold]── hold, vdig_on, pd_core ──[ptat_bias]── ib to every block
 ```
 
 | Block | File | What it does |
 |---|---|---|
+| standby_hold | cells/standby_hold.spice | the stack hold (a four-diode ladder at three quarters of vcc), vdig switched off while vcc is down, power-on standby for the bias cell |
 | ptat_bias | cells/ptat_bias.spice | Delta-VBE PTAT core with start-up, 50 uA PTAT into each block's ib pin, pd high for standby |
 | lna | cells/lna.spice | inductively degenerated cascode, coil tank with an 8.6 GHz trap, low-impedance cascode bias |
 | lo_buffer | cells/lo_buffer.spice | series-L shunt-C step-up at each LO pin, emitter followers whose base bias tracks their collectors |
 | polyphase | cells/polyphase.spice | two 600 ohm RC stages (poles near 7.2 and 10.2 GHz), AC coupled, biased from the mixer's replica |
 | mixer | cells/mixer.spice | high-pass into a CE transconductor, PMOS-mirror bleed into X, quad at twice the LO, quad-bias replica |
-| mixer_core | cells/mixer_core.spice | polyphase and mixer, the block to be drawn |
-| tia | cells/tia.spice | tia_amp (HBT pair, input current sources, common-mode loop), tia_feedback (2 kohm, 0.4 pF), joined by tia |
+| mixer_core | cells/mixer_core.spice, layout/mixer_core.py | polyphase and mixer, the drawn core |
+| tia | cells/tia.spice | tia_amp (HBT pair on npn mirrors, input current sources, common-mode loop), tia_feedback (2 kohm, 0.4 pF), joined by tia |
 | coil | cells/coil.spice | L in series with R, Q of 15 at 17.2 GHz |
-| rx_ichannel | cells/rx_ichannel.spice | the top: one vcc pin a block, the off-core degeneration coil, estimated wire loads |
+| rx_ichannel | cells/rx_ichannel.spice | the top: one vcc pin a block, the off-core degeneration coil, estimated wire loads between the blocks |
 
 The design reasoning, block by block, is in the cell files. doc/design_review.rst keeps
-the review of the plan, and doc/notes/ holds each design failure met on the way, with its
-cause and fix.
+the review of the plan and of the first circuits, and doc/notes/ holds each design
+failure met on the way, with its cause and fix.
+
+## Standby and supplies
+
+In standby every HBT stack rests on `hold`, the second node of a four-diode ladder from
+vcc, at three quarters of vcc (1.28 to 1.42 V). An upper device then sees a quarter of
+vcc plus its own VBE at the enable edge whatever vdig is, and the device below it at most
+three quarters of vcc. The ladder draws about 40 nA at 1.89 V and 85 C. vdig supplies only
+the bias cell's pd logic and the mixer's X hold, through a switch that opens while vcc is
+sensed to be down, so vdig draws about 1 nA with vcc at 0 V. The bias cell also stays in
+standby for about a microsecond after vcc is sensed, so that a fast supply ramp has ended
+before the bias starts. The TIA's tail, reference and error sinks are npn mirrors, because
+the NMOS tail they replace leaked 0.76 uA at ff and 85 C. The TIA's input holds return to
+its common-mode reference, which rests on the hold in standby: returned to the hold itself,
+they let the input common mode move the hold, which is high impedance when enabled, and
+through it the bias current, so that the common-mode loop lost almost all its gain at the
+fast corner and 85 C (doc/notes, 'TIA common-mode loop through the hold').
 
 ## Results
 
-Figures come from the schematic with estimated wire loads, since no block is drawn
-yet. Every figure in the table is from run D, the CI run (`bash .ci/run`, which calls
-`signoff run signoff/rx.toml`) in a fresh clone of commit e845a30 on 2026-12-20. Runs B
-and C are `signoff sim signoff/rx.toml chain --corner slow --samples 8` and
-`--corner fast --samples 8` at commit c8da330, outside CI. Worst means the worst value
-over the corners, temperatures and samples that the row runs. The limits in the first
-block are the specification's; the second block holds the project's own rows.
+Every figure below is from run F, the CI run (`bash .ci/run`, which calls
+`signoff run signoff/mixer_core.toml` and `signoff run signoff/rx.toml`) in a fresh clone
+of commit 06743f9 on 2026-12-21, on this 8-core machine with nothing else running. All
+blocks are simulated from their SPICE netlists, with the drawn mixer core extracted
+(capacitance only) in every testbench that holds it; signoff's status words "on the
+schematic" refer to the blocks that are not drawn. Worst is the worst value over the
+corners, temperatures and samples that the row runs, and the range is over the same runs.
+The first block of rows is the specification's, the second the project's own.
 
-| Row | Limit | Worst figure | Where | Source, run | Status |
+| Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| conversion_gain | at least 30 dB | 39.9 dB | slow | schematic, D | met |
-| conversion_gain_typical | at least 30 dB | 41.5 dB | tt | schematic, D | met |
-| lo_rejection | at least 25 dB | 98.2 dB | slow | schematic, D | met |
-| lo_rejection_mismatch | at least 25 dB | 44.7 dB | tt sample 6 | schematic, D | met |
-| lna_noise_figure | at most 5.5 dB | 3.56 dB | slow, 85 C | schematic, D | met |
-| input_match | at most -8 dB | -14.0 dB | slow, 85 C | schematic, D | met |
-| total_power | at most 24 mW | 19.9 mW | tt | schematic, D | met |
-| standby_current | at most 1 uA | 1.90 uA | fast | schematic, D | missed, pending |
-| bias_settling | at most 1 us | 0.31 us | slow | schematic, D | met |
-| bias_startup | 0.98 to 1.02 | 0.99994 | slow | schematic, D | met |
-| hbt_vce_active | at most 1.5 V | 1.36 V | slow | schematic, D | met |
-| hbt_vce_standby | at most 1.5 V | 1.53 V | slow | schematic, D | missed, pending |
-| tia_dm_phase_margin | at least 45 deg | 87.4 deg | fast, 85 C | schematic, D | met |
-| tia_cm_phase_margin | at least 45 deg | 63.3 deg | fast, 85 C | schematic, D | met |
-| model_agreement | at most 1.5 dB | none | | model not built | pending |
-| model_iip3 (stretch) | at least -30 dBm | none | | model not built | printed only |
-| model_rx_nf (stretch) | at most 12 dB | none | | model not built | printed only |
-| mos_voltage_active | at most 1.65 V | 1.32 V | fast | schematic, D | met |
-| mos_voltage_standby | at most 1.65 V | 1.57 V | fast | schematic, D | met |
-| transconductor_vce | at least 0.4 V | 0.46 V | slow | schematic, D | met |
-| lo_amplitude | at least 0.12 V | 0.156 V | slow | schematic, D | met |
-| hbt_vce_ramp | at most 1.5 V | 1.66 V | slow | schematic, D | missed, pending |
-| mos_voltage_ramp | at most 1.65 V | 1.68 V | slow | schematic, D | missed, pending |
-| hbt_vce_active_cold | at most 1.5 V | 1.30 V | fast, -20 C | schematic, D | met |
-| hbt_vce_standby_cold | at most 1.5 V | 1.47 V | fast, -20 C | schematic, D | met |
+| conversion_gain | at least 30 dB | 38.969 dB | slow | 38.969 to 41.096 | met |
+| conversion_gain_typical | at least 30 dB | 40.449 dB | tt | 40.449 to 40.449 | met |
+| lo_rejection | at least 25 dB | 86.331 dB | slow | 86.331 to 89.57 | met |
+| lo_rejection_mismatch | at least 25 dB | 38.438 dB | tt sample 4 | 38.438 to 55.113 | met |
+| lna_noise_figure | at most 5.5 dB | 3.5496 dB | slow temp=85 | 1.7046 to 3.5496 | met |
+| input_match | at most -8 dB | -14.07 dB | slow temp=85 | -30.739 to -14.07 | met |
+| total_power | at most 24 mW | 19.805 mW | tt | 19.805 to 19.805 | met |
+| standby_current | at most 1 uA | 0.45114 uA | fast | 0.10057 to 0.45114 | met |
+| bias_settling | at most 1 us | 0.60396 us | slow | 0.26606 to 0.60396 | met |
+| bias_startup | at least 0.98, at most 1.02  | 0.99996 | slow | 0.99996 to 1 | met |
+| hbt_vce_active | at most 1.5 V | 1.3489 V | slow | 1.2741 to 1.3489 | met |
+| hbt_vce_standby | at most 1.5 V | 1.4955 V | fast | 1.3346 to 1.4955 | met |
+| tia_dm_phase_margin | at least 45 deg | 87.365 deg | fast temp=-20 | 87.365 to 91.29 | met |
+| tia_cm_phase_margin | at least 45 deg | 67.518 deg | fast temp=-20 | 67.518 to 86.834 | met |
+| model_agreement | at most 1.5 dB | none |  |  | not measured |
+| model_iip3 | at least -30 dBm | none |  |  | not measured (stretch) |
+| model_rx_nf | at most 12 dB | none |  |  | not measured (stretch) |
+| hbt_vce_active_cold | at most 1.5 V | 1.2909 V | fast temp=-20 | 1.2909 to 1.2909 | met |
+| lo_rejection_mismatch_corners | at least 25 dB | 34.022 dB | fast sample 4 | 34.022 to 63.897 | met |
+| mos_voltage_active | at most 1.65 V | 1.4777 V | fast | 1.1122 to 1.4777 | met |
+| mos_voltage_standby | at most 1.65 V | 1.518 V | fast | 1.389 to 1.518 | met |
+| transconductor_vce | at least 0.4 V | 0.51815 V | slow | 0.51815 to 0.83982 | met |
+| lo_amplitude | at least 0.12 V | 0.14393 V | fast | 0.14393 to 0.14738 | met |
+| hbt_vce_ramp | at most 1.5 V | 1.5757 V | slow | 1.4207 to 1.5757 | missed, pending |
+| mos_voltage_ramp | at most 1.65 V | 1.6653 V | slow | 1.4563 to 1.6653 | missed, pending |
+| vdig_current_vcc_off | at most 1 uA | 0.012682 uA | fast | 0.00015855 to 0.012682 | met |
+| hbt_vce_sequence | at most 1.5 V | 1.5755 V | slow | 1.3683 to 1.5755 | missed, pending |
+| mos_voltage_sequence | at most 1.65 V | 1.6651 V | slow | 1.5805 to 1.6651 | missed, pending |
+| hbt_vce_standby_cold | at most 1.5 V | 1.4946 V | fast temp=-20 | 1.4946 to 1.4946 | met |
 
-Conversion gain over the eight mismatch samples at tt was 38.2 to 43.3 dB (run D). The
-planted start-up fault (tests/faults/startup_off.patch, the start-up device's gate tied
-to ground) was caught by bias_startup in run D: at two of the three corners the power
-testbench saw a dead core and printed no start-up ratio.
+Over the eight fixed-seed mismatch samples, conversion gain was 38.96 to 41.10 dB at tt,
+37.16 to 39.76 dB at slow and 39.71 to 41.72 dB at fast, and the rejection 38.4 to 55.1 dB
+at tt, 37.5 to 63.9 dB at slow and 34.0 to 51.9 dB at fast (run F). The
+nominal rejection at every corner, 86 to 90 dB, is the floor of a symmetric netlist and
+shows nothing about the trap or the high-pass; the mismatch rows are the ones that can
+fail. The IF output's differential DC offset was -1.85 mV at tt, -7.36 mV at slow and
++4.38 mV at fast without mismatch, and over the samples -19.6 to +13.1 mV at tt,
+-17.5 to -5.1 mV at slow and -26.1 to +29.5 mV at fast (run F, chain.if_offset_mv).
+Power was 19.80 mW at tt, the corner its limit applies to, 13.96 mW at slow and
+28.78 mW at fast. The planted start-up fault (tests/faults/startup_off.patch, the start-up
+device's gate tied to ground) was caught by bias_startup in run F: at two of the three
+corners the power testbench saw a dead core and printed no start-up ratio. The planted
+layout fault (tests/faults/layout_if_riser.patch) was caught by LVS in the mixer_core
+sign-off of the same run, which ended in SIGNOFF PASS; the receiver's ended in SIGNOFF
+OPEN, every failed row being on signoff/pending.
 
-The chain and lna testbenches find their operating point by a supply-ramp transient
-(ngspice's optran), because Newton, gmin and source stepping each failed on some corner
-or mismatch sample of the whole receiver. signoff notes this for the chain. Every chain
-run checks that the bias cell draws its current before it prints a figure. Outside CI,
-the rejection over eight mismatch samples was 42.1 to 65.6 dB at slow (run B, all eight)
-and 40.2 to 51.8 dB at fast (run C, seven of eight; the eighth found no operating point,
-because that commit's deck had no transient fallback yet). Conversion gain over the same
-samples was 35.7 to 42.2 dB at slow and 39.8 to 43.6 dB at fast.
+The chain, lna and tia testbenches fall back on a supply-ramp transient (ngspice's optran)
+where Newton and the stepping fail, which signoff notes. Every chain run checks that the
+bias cell draws its current before it prints a figure; the tia and lna testbenches check
+the bias and the small-signal state of every analysis' operating point. What the
+starting guess and the ramp could hide is in doc/notes ('Operating point of the whole
+receiver' and 'Small-signal parameters after the supply-ramp operating point').
 
-### CPU time
+## Crossings
 
-| Testbench | CPU time at tt | Runs in a whole sign-off |
-|---|---|---|
-| chain | 9 min 22 s for one run of two 130 ns transients (user time of `signoff sim ... chain --corner tt --samples 0` at commit 2c03e04, machine otherwise idle) | 3 corners, 8 samples at tt, 1 at fast and -20 C |
-| lna | 8.6 s for the two temperatures (-20 and 85 C) | 6 |
-| power | 18.4 s for tt and tt at -20 C | 4, plus 3 for the planted fault |
-| tia | 24.7 s for the two temperatures (-20 and 85 C) | 6 |
+The receiver must work from 1.71 to 1.89 V on vcc, 1.08 to 1.32 V on vdig and -20 to 85 C
+at every process corner. The three CI corners pair the low supply with cold, slow parts
+(slow) and the high supply with hot, fast parts (fast), with tt between. Each block's
+shortest testbench was run once, outside CI, at the other pairings:
 
-The lna, power and tia times are the user time of `signoff sim signoff/rx.toml BENCH
---corner tt` on the work tree of commit e845a30, measured on 2026-12-20.
+- fast_low (crossing 1): ff, best-case passives, 1.71 V, 85 C
+- ss_bcs_cold and ss_bcs_hot (crossing 2): ss with best-case rppd, rsil, cap_cmim and HBT, 1.71 V, -20 and 85 C
+- ff_wcs_hot and ff_wcs_cold (crossing 2): ff with worst-case passives, 1.89 V, 85 and -20 C
+- crossing 3: the CI corners with vdig at the other end (slow at 1.32 V, fast at 1.08 V, tt at both)
+- fast_cold (crossing 4): ff, best-case passives, 1.89 V, -20 C
+- slow_hot (crossing 5, the lowest-gain crossing): ss, worst-case passives, 1.71 V, 85 C
 
-The chain dominates: twelve runs of about 9.5 CPU minutes. Run D, the whole of CI, took
-1233 s (20.5 minutes) of wall time on an otherwise idle 8-core machine, within the
-30-minute aim. On a 2-core machine the chain runs alone would take about an hour, which
-is past the aim but within the CI limit. The chain is already cut to 30 ns of settling
-and one IF period, so the next step would be a shorter settling time, not fewer corners.
+The corners are in crossings/corners.toml; crossings/crossings.toml and crossings/core.toml
+include them with the CI configurations, outside signoff/, so CI does not run them.
+`make crossings` runs the whole set. `signoff sim` runs lna and tia at -20 and 85 C
+whatever the corner's temperature, and power adds a -20 C run to every corner; signoff
+judges the ramp rows only at a corner's own temperature, so those -20 C figures were held
+to the rows by reading them, marked "by hand". VCE is the largest npn13G2 collector to
+emitter voltage (limit 1.5 V), MOS the largest voltage across any two sg13_lv terminals
+(limit 1.65 V); "ramp" is the 2 us supply ramp with pd low, and the plain VCE and MOS are
+taken in standby and through enable. Every figure is from the blocks' netlists with the
+drawn mixer core extracted. Each command was also given `--samples 0`, `-j 1` and an
+output folder of its own. The runs:
+
+- X0: the commands at commit b83455b, before the TIA's input holds moved to vref and
+  before the chain's settings changed. The lna and core cells and the core testbench
+  are unchanged since (the lna testbench holds the whole receiver, and its figures at
+  the three CI corners moved by less than 0.05 dB with the TIA change); the chain at slow_hot has not been rerun since the TIA change,
+  so its X0 figures describe the earlier TIA.
+- X1: the commands at commit 53ea0e8, whose cells, power and sequence testbenches are
+  those of this release.
+- X2: the tia and ramp_slow commands at commit 06743f9 or its parent 5a69353, which share
+  every cell and the tia testbench (X2s: one scratch copy, named in its row), the tia testbench checking every
+  operating point's small-signal state (doc/notes, 'Small-signal parameters after the supply-ramp
+  operating point').
+
+Each crossing that misses a row is on signoff/pending (the crossing_* rows, or the row
+itself where CI also misses it).
+
+| Crossing | Testbench | Figures | Rows | Run | Command |
+|---|---|---|---|---|---|
+| 1, fast_low | power | 1.08 V: standby 0.418 uA, settling 0.31 us, start-up 1.000, VCE 1.355 V, MOS 1.382 V, ramp VCE 1.384 V, ramp MOS 1.394 V, transconductor VCE 0.739 V. 1.32 V: 0.424 uA, 0.26 us, 1.000, 1.354 V, 1.489 V, 1.414 V, 1.402 V, 0.740 V | all met | X1 | `signoff sim crossings/crossings.toml power --corner fast_low --at vdig=1.08,1.32` |
+| 1, fast_low | sequence | 1.08 V: vdig current 0.0083 uA, VCE 1.354 V, MOS 1.409 V. 1.32 V: 0.0127 uA, 1.357 V, 1.439 V | all met | X1 | `signoff sim crossings/crossings.toml sequence --corner fast_low --at vdig=1.08,1.32` |
+| ff, bcs, 1.71 V, -20 C (the -20 C half of fast_low) | power | 1.08 V: standby 0.104 uA, settling 0.33 us, start-up 1.000, VCE 1.385 V, MOS 1.304 V, ramp VCE 1.604 V, ramp MOS 1.675 V, transconductor VCE 0.583 V. 1.32 V: no figures, 'timestep too small' at 2.34 us on the TIA's xqerr_n | ramp VCE and ramp MOS over their ratings at 1.08 V (by hand); no figures at 1.32 V | X1 | as fast_low above |
+| 2, ss_bcs_cold (the -20 C half of ss_bcs_hot) | power | 1.08 V: standby 0.091 uA, settling 0.47 us, start-up 1.000, VCE 1.302 V, MOS 1.387 V, ramp VCE 1.545 V, ramp MOS 1.629 V, transconductor VCE 0.566 V. 1.32 V: 0.091 uA, 0.34 us, 1.000, 1.322 V, 1.635 V, 1.579 V, 1.658 V, 0.568 V | ramp VCE over its rating at both vdig, ramp MOS at 1.32 V (by hand) | X1 | `signoff sim crossings/crossings.toml power --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ss_bcs_cold | sequence | 1.08 V: vdig current 0.00018 uA, VCE 1.536 V, MOS 1.618 V. 1.32 V: 0.00051 uA, 1.539 V, 1.625 V | hbt_vce_sequence missed at both vdig | X1 | `signoff sim crossings/crossings.toml sequence --corner ss_bcs_cold --at vdig=1.08,1.32` |
+| 2, ss_bcs_hot | power | 1.08 V: standby 0.194 uA, settling 0.47 us, start-up 1.000, VCE 1.332 V, MOS 1.424 V, ramp VCE 1.291 V, ramp MOS 1.413 V, transconductor VCE 0.720 V. 1.32 V: 0.187 uA, 0.36 us, 1.000, 1.322 V, 1.525 V, 1.319 V, 1.412 V, 0.723 V | all met | X1 | `signoff sim crossings/crossings.toml power --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ss_bcs_hot | sequence | 1.08 V: vdig current 0.00061 uA, VCE 1.291 V, MOS 1.534 V. 1.32 V: 0.00098 uA, 1.321 V, 1.732 V | mos_voltage_sequence missed at 1.32 V (the bias cell's pd inverter) | X1 | `signoff sim crossings/crossings.toml sequence --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot | power | 1.08 V: standby 0.495 uA, settling 0.40 us, start-up 1.000, VCE 1.512 V, MOS 1.567 V, ramp VCE 1.449 V, ramp MOS 1.588 V, transconductor VCE 0.735 V. 1.32 V: 0.498 uA, 0.35 us, 1.000, 1.512 V, 1.524 V, 1.469 V, 1.575 V, 0.738 V | hbt_vce_standby missed at both vdig | X1 | `signoff sim crossings/crossings.toml power --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot | sequence | 1.08 V: vdig current 0.0083 uA, VCE 1.430 V, MOS 1.594 V. 1.32 V: 0.0127 uA, 1.429 V, 1.593 V | all met | X1 | `signoff sim crossings/crossings.toml sequence --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_cold (the -20 C half of ff_wcs_hot) | power | 1.08 V: standby 0.147 uA, settling 0.43 us, start-up 1.000, VCE 1.518 V, MOS 1.439 V, ramp VCE 1.708 V, ramp MOS 1.548 V, transconductor VCE 0.585 V. 1.32 V: 0.149 uA, 0.38 us, 1.000, 1.516 V, 1.548 V, 1.818 V, 1.558 V, 0.587 V | hbt_vce_standby_cold missed at both vdig; ramp VCE over its rating at both vdig (by hand) | X1 | as ff_wcs_hot above |
+| 2, ff_wcs_cold | sequence | 1.08 V: vdig current 0.0014 uA, VCE 1.650 V, MOS 1.527 V. 1.32 V: 0.0032 uA, 1.650 V, 1.523 V | hbt_vce_sequence missed at both vdig | X1 | `signoff sim crossings/crossings.toml sequence --corner ff_wcs_cold --at vdig=1.08,1.32` |
+| 3, slow at vdig 1.32 V | power | standby 0.098 uA, settling 0.45 us, start-up 1.000, VCE 1.338 V, MOS 1.637 V, ramp VCE 1.644 V, ramp MOS 1.679 V, transconductor VCE 0.520 V | hbt_vce_ramp and mos_voltage_ramp missed, as at slow with 1.08 V | X1 | `signoff sim crossings/crossings.toml power --corner slow --at vdig=1.32` |
+| 3, slow at vdig 1.32 V | sequence | vdig current 0.00050 uA, VCE 1.580 V, MOS 1.666 V | hbt_vce_sequence and mos_voltage_sequence missed | X1 | `signoff sim crossings/crossings.toml sequence --corner slow --at vdig=1.32` |
+| 3, fast at vdig 1.08 V | power | 85 C: standby 0.445 uA, settling 0.31 us, start-up 1.000, VCE 1.496 V, MOS 1.562 V, ramp VCE 1.387 V, ramp MOS 1.572 V, transconductor VCE 0.838 V. The -20 C half is in the fast_cold row | all met | X1 | `signoff sim crossings/crossings.toml power --corner fast --at vdig=1.08` |
+| 3, fast at vdig 1.08 V | sequence | vdig current 0.0083 uA, VCE 1.347 V, MOS 1.581 V | all met | X1 | `signoff sim crossings/crossings.toml sequence --corner fast --at vdig=1.08` |
+| 3, tt at both vdig | power | 1.08 V: standby 0.171 uA, settling 0.42 us, start-up 1.000, VCE 1.367 V, MOS 1.369 V, ramp VCE 1.526 V, ramp MOS 1.451 V, transconductor VCE 0.663 V. 1.32 V: 0.170 uA, 0.34 us, 1.000, 1.367 V, 1.548 V, 1.531 V, 1.464 V, 0.665 V. At -20 C: ramp VCE 1.587 and 1.691 V, ramp MOS 1.579 and 1.624 V | hbt_vce_ramp missed at both vdig; at -20 C ramp VCE over its rating at both vdig (by hand) | X1 | `signoff sim crossings/crossings.toml power --corner tt --at vdig=1.08,1.32` |
+| 3, tt at both vdig | sequence | 1.08 V: vdig current 0.0008 uA, VCE 1.526 V, MOS 1.569 V. 1.32 V: 0.0016 uA, 1.526 V, 1.702 V | hbt_vce_sequence missed at both vdig (the TIA error pair), mos_voltage_sequence at 1.32 V (the bias cell's pd inverter) | X1 | `signoff sim crossings/crossings.toml sequence --corner tt --at vdig=1.08,1.32` |
+| 4, fast_cold | power | 1.08 V: standby 0.126 uA, settling 0.32 us, start-up 1.000, VCE 1.497 V, MOS 1.435 V, ramp VCE 1.631 V, ramp MOS 1.526 V, transconductor VCE 0.637 V. 1.32 V: 0.129 uA, 0.28 us, 1.000, 1.495 V, 1.547 V, 1.743 V, 1.526 V, 0.639 V | hbt_vce_ramp missed at both vdig | X1 | `signoff sim crossings/crossings.toml power --corner fast_cold --at vdig=1.08,1.32` |
+| 4, fast_cold | sequence | 1.08 V: vdig current 0.0014 uA, VCE 1.628 V, MOS 1.600 V. 1.32 V: 0.0032 uA, 1.628 V, 1.685 V | hbt_vce_sequence missed at both vdig, mos_voltage_sequence at 1.32 V | X1 | `signoff sim crossings/crossings.toml sequence --corner fast_cold --at vdig=1.08,1.32` |
+| 1, fast_low | tia | 1.08 V: -20 C: DM phase margin 88.0 deg, CM phase margin 71.6 deg, transimpedance 3.24 kohm. 85 C: 89.1 deg, 70.5 deg, 3.27 kohm | all met | X2 | `signoff sim crossings/crossings.toml tia --corner fast_low --at vdig=1.08` |
+| 1, fast_low | tia | 1.32 V: 85 C: DM phase margin 90.0 deg, CM phase margin 78.5 deg, transimpedance 3.24 kohm. -20 C: no figures, every ramp step left the small-signal state unsound (gpi 7 to 22 times ib/VT) | no figures at -20 C (pending, crossing_tia_small_signal) | X2 | `signoff sim crossings/crossings.toml tia --corner fast_low --at vdig=1.32` |
+| 2, ff_wcs_hot and ff_wcs_cold | tia | 1.08 V: -20 C: DM 90.6 deg, CM 99.7 deg, 3.80 kohm. 85 C: 89.9 deg, 80.7 deg, 3.91 kohm. 1.32 V: -20 C: 89.1 deg, 83.1 deg, 3.86 kohm. 85 C: 90.1 deg, 82.9 deg, 3.90 kohm | all met | X2 | `signoff sim crossings/crossings.toml tia --corner ff_wcs_hot --at vdig=1.08` and `--at vdig=1.32` |
+| 3, slow at vdig 1.32 V | tia | -20 C: DM 90.8 deg, CM 98.8 deg, 3.80 kohm. 85 C: 92.3 deg, 96.6 deg, 3.82 kohm | all met | X2 | `signoff sim crossings/crossings.toml tia --corner slow --at vdig=1.32` |
+| 3, tt at vdig 1.08 V, 85 C | tia | DM 89.8 deg, CM 80.3 deg, 3.58 kohm, after the 1 ns ramp had left the unsound state | all met | X2s | a scratch copy of the deck that X1's `signoff sim crossings/crossings.toml tia --corner tt --at vdig=1.08,1.32` wrote, with this release's control section |
+| 3, tt at both vdig; 2, ss_bcs_cold and ss_bcs_hot; 3, fast at vdig 1.08 V | tia | not run with the testbench that checks the small-signal state; X1's figures for them rest on unchecked operating points and are not given | not judged (pending, crossing_tia_unrun) | | `signoff sim crossings/crossings.toml tia --corner tt --at vdig=1.08,1.32`, `--corner ss_bcs_hot --at vdig=1.08,1.32`, `--corner fast --at vdig=1.08` |
+| 1, fast_low | lna | NF 1.71 to 2.38 dB, S11 -17.5 to -14.6 dB, gain 21.9 to 22.4 dB over -20 and 85 C at both vdig | all met | X0 | `signoff sim crossings/crossings.toml lna --corner fast_low --at vdig=1.08,1.32` |
+| 1, fast_low | core | phase error 0.054 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner fast_low --at vdig=1.08,1.32` |
+| 2, ss_bcs_cold | core | phase error 0.051 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ss_bcs_cold --at vdig=1.08,1.32` |
+| 2, ss_bcs_hot | core | phase error 0.054 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ss_bcs_cold and ss_bcs_hot | lna | NF 1.71 to 2.38 dB, S11 -17.6 to -13.7 dB, gain 20.7 to 22.4 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot and ff_wcs_cold | lna | NF 2.62 to 3.61 dB, S11 -17.6 to -14.4 dB, gain 18.9 to 20.5 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot | core | phase error 0.488 deg, imbalance 0.076 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_cold | core | phase error 0.415 deg, imbalance 0.077 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ff_wcs_cold --at vdig=1.08,1.32` |
+| 3, slow at vdig 1.32 V | lna | -20 C: NF 2.63 dB, S11 -17.3 dB, gain 20.4 dB. 85 C: 3.56 dB, -14.2 dB, 19.4 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner slow --at vdig=1.32` |
+| 3, fast at vdig 1.08 V | lna | -20 C: NF 1.70 dB, S11 -14.3 dB, gain 22.5 dB. 85 C: 2.38 dB, -17.0 dB, 21.8 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner fast --at vdig=1.08` |
+| 3, tt at both vdig | lna | NF 2.10 to 2.92 dB, S11 -30.9 to -28.7 dB, gain 20.4 to 21.5 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner tt --at vdig=1.08,1.32` |
+| 4, fast_cold | core | phase error 0.050 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner fast_cold --at vdig=1.08,1.32` |
+| 5, slow_hot | chain | 1.08 V: conversion gain 36.5 dB, LO rejection 78.1 dB, power 15.44 mW, LO amplitude 0.142 V, VCE 1.342 V, MOS 1.331 V, IF offset -9.13 mV. 1.32 V: 36.4 dB, 79.3 dB, 15.46 mW, 0.142 V, 1.342 V, 1.331 V, -9.16 mV (earlier TIA holds and chain settings) | all met | X0 | `signoff sim crossings/crossings.toml chain --corner slow_hot --samples 0 --at vdig=1.08,1.32` |
+| 5, slow_hot | chain, -20 C half (the slow corner at both vdig) | 1.08 V: conversion gain 38.9 dB, LO rejection 97.5 dB, power 13.95 mW, LO amplitude 0.146 V, VCE 1.350 V, MOS 1.112 V, IF offset -7.26 mV. 1.32 V: 38.7 dB, 100.4 dB, 13.96 mW, 0.146 V, 1.350 V, 1.320 V, -7.35 mV (earlier TIA holds and chain settings) | all met | X0 | as above |
+| Slow ramp, slow | ramp_slow | start-up 1.0004, ramp VCE 1.368 V (at 161 us), ramp MOS 1.342 V, VCE 1.334 V, MOS 1.384 V, standby 0.092 uA, settling 0.60 us | all met | X2 | `signoff sim crossings/crossings.toml ramp_slow --corner slow,fast,slow_hot -j 3` (`make ramp-slow`) |
+| Slow ramp, fast | ramp_slow | start-up 1.0000, ramp VCE 1.058 V (at 200 us), ramp MOS 1.485 V (at 206 us), VCE 1.496 V, MOS 1.518 V, standby 0.450 uA, settling 0.27 us | all met | X2 | as above |
+| Slow ramp, slow_hot | ramp_slow | start-up 0.9997, ramp VCE 1.136 V (at 141 us), ramp MOS 1.399 V (at 206 us), VCE 1.248 V, MOS 1.409 V, standby 0.225 uA, settling 0.57 us | all met | X2 | as above |
+
+What the misses are, which devices they fall on and which solver stops were the
+simulator's rather than the circuit's is written up in doc/, 'Crossings of the
+specification's ranges'. In short: the cold crossings and tt overstress the upper HBTs
+just after a 2 us supply ramp and at the enable edge of the sequence testbench, while the
+ladder hold has not settled (the mechanism of the pending ramp and sequence rows); the
+bias cell's pd inverter sees 1.69 to 1.73 V when vcc falls under vdig at 1.32 V; ff with
+worst-case passives puts an HBT at 1.51 to 1.52 V in standby; and one power run stops on
+'timestep too small' on a nearly idle HBT. The TIA's loops, which failed at 85 C at
+slow with vdig 1.32 V and at fast with vdig 1.08 V before its input holds moved to vref,
+hold at every crossing in run X2.
+
+## CPU time
+
+| Testbench | CPU time at tt | Measured by | Runs in CI |
+|---|---|---|---|
+| chain | about 370 s a run | user time of `signoff sim signoff/rx.toml chain --corner tt` (tt and tt at -20 C, 736 s together) at commit 53ea0e8, with 20 ns of settling and a 2 ns ramp step, seven other simulations running | 28: tt, slow and fast, 8 samples at each, fast at -20 C |
+| lna | 45 s a run | user time of `signoff sim signoff/rx.toml lna --corner tt` (-20 and 85 C, 90 s together) at commit 5a69353 | 6 |
+| power | about 21 s a run | user time of `signoff sim signoff/rx.toml power` (4 runs, 85 s) at commit 53ea0e8 | 4, and 3 for the planted fault |
+| sequence | about 20 s a run | user time of `signoff sim signoff/rx.toml sequence` (3 runs, 61 s) at commit 53ea0e8 | 3 |
+| tia | 280 to 300 s a run, more when a ramp must be repeated | user time of scratch copies of the tt decks at -20 and 85 C at commit 53ea0e8 (279 and 303 s), before the small-signal check; in run F the tt runs took 780 and 801 s of wall time, each repeating its ramps | 6 |
+
+Run F, the whole of CI, took 60 min 15 s of wall time and 289 min 45 s of user CPU time.
+It shared the machine with crossing runs of this issue for about half its length (two
+TIA runs in its first 20 minutes, then about seven simulations from its 13th to its 39th
+minute), so its wall time is longer than CI's on an otherwise idle machine. Its CPU time
+alone, spread perfectly over 8 cores, is 36 minutes, so CI does not hold the 30-minute
+budget: about 36 to 40 minutes is to be expected on an idle 8-core machine (run E, at
+commit 53ea0e8 with 20 ns of settling and three other simulations beside it for a
+quarter of its length, took 42.5 minutes and failed on the operating point of the
+chain at fast and one fast sample, which the 0.5 ns ramp step of this release mends). The chain's 28 runs are about 85% of it, at
+8 to 13 minutes each on a full machine with the extracted core. The transients
+are as short as the 0.2 dB criterion allows (below), and the runs are the ones that the
+rows ask for, so the overrun stays until a chain run costs less, and is listed on
+signoff/pending as ci_budget.
+
+### Chain settings
+
+The chain dominates CI: 28 runs (tt, slow and fast, eight mismatch samples at each, and
+fast at -20 C), each of two transients of the whole receiver on the extracted core. CI of
+commit f7e9907 took 74 minutes, 73 of them in the chain, with Gear steps of at most 2 ps
+and 30 ns of settling. The transients were then shortened, and each change was first
+shown to move conversion gain and the rejection of mismatch samples by less than 0.2 dB
+at tt and slow. The nominal rejection at every corner is the floor of a symmetric
+netlist (86 to 100 dB with any of these settings) and moves by several dB with any
+solver setting, so it is not a measure of the settings.
+
+| Settings | tt gain | tt sample 1 gain, rejection | tt sample 4 gain, rejection | slow gain | slow sample 1 gain, rejection | slow sample 4 gain, rejection | Run |
+|---|---|---|---|---|---|---|---|
+| Gear, 2 ps, 30 ns settling (before) | 40.371 | 39.124, 51.577 | 39.331, 38.359 | 38.900 | 37.425, 51.448 | 37.408, 37.610 | S0 |
+| trapezoidal, 2 ps, 30 ns | | | 39.482, 38.546 | | | | S1 |
+| trapezoidal, 4 ps, 30 ns | 40.474 | | 39.435, 38.496 | 39.006 | | 37.515, 37.725 | S1 |
+| trapezoidal, 4 ps, 20 ns | | | 39.434, 38.492 | | | 37.514, 37.726 | S1 |
+| trapezoidal, 5 ps, 20 ns | 40.433 | 39.191, 51.718 | 39.391, 38.443 | 38.948 | 37.474, 51.603 | 37.452, 37.536 | S1 |
+| trapezoidal, 6 ps, 30 ns | 40.375 | | 39.331, 38.361 | 38.868 | | 37.368, 37.283 | S1 |
+| trapezoidal, 8 ps, 30 ns | | | 39.202, 38.094 | | | 37.184, 36.693 | S1 |
+| Gear, 3 ps, 30 ns | 40.044 | | 38.998, 37.910 | | | 37.028, 36.918 | S1 |
+| trapezoidal, 5 ps, 20 ns, TIA holds on vref | | | 39.406, 38.444 | | | 37.483, 37.547 | S2 |
+| trapezoidal, 5 ps, 15 ns, TIA holds on vref (this release) | | | 39.405, 38.438 | | | 37.482, 37.541 | S2 |
+
+Gains and rejections in dB. S0 is the CI run of commit f7e9907. S1 are scratch copies of
+the decks that S0 wrote, with only the method, step and settling changed and the same
+post-processing. S2 are scratch copies of the decks of the CI run of commit 53ea0e8,
+whose TIA input holds return to vref, with only the settling changed. With trapezoidal
+steps of 5 ps and 20 ns of settling every figure moved by 0.16 dB or less against S0 (the
+largest, the rejection of slow sample 1, by 0.155 dB), and going from 20 to 15 ns moved
+none by more than 0.006 dB. 6 ps moved the rejection of slow sample 4 by 0.33 dB and was
+refused. The trapezoidal figures converge as the step shrinks, while Gear's damping at
+17 GHz lowered both figures by about 0.1 to 0.5 dB at 2 ps, so the present figures are
+closer to the converged ones than the earlier ones were. The same scratch runs put the
+CPU time of one chain run at tt at about 360 s with 5 ps steps against about 900 s
+before; both under a full machine. A tolerance of 2e-3 instead of 1e-3, or vntol of
+10 uV, saved nothing measurable.
+
+## Layout
+
+mixer_core is drawn by layout/mixer_core.py from the kit's PCells and written to
+build/layout/mixer_core.gds by `make layout`. It is mirror symmetric about the
+differential axis. The quad is one row of four with 0 and 180 outside, 90 and 270 inside
+and a shorted dummy at each end, so both collector pairs and both LO pairs share their
+centroid on the axis (a 2 by 2 cross-quad cannot be mirror symmetric here, because the
+polyphase network is symmetric only when 0 swaps with 180). Each polyphase branch with its
+quad device and base feed is one sub-cell, placed twice as drawn and twice mirrored, so
+the four LO lines are equal by construction, and both quad collector pairs run 40.40 um to
+their IF port. Every port and every net that a testbench probes is labelled in the top
+cell. The core measures 54.0 by 169.0 um (9128 um2) and its extracted wiring adds
+334.6 fF (run F). The image below is written by `make layout-png` (layout/plot.py).
+
+![mixer core layout](doc/mixer_core_layout.png)
+
+signoff/mixer_core.toml, of kind analog, checks DRC with the kit's KLayout deck, LVS,
+capacitance extraction, one row on the core alone (the LO quadrature at the quad bases,
+at most 5 degrees from 90, with the core fed from kit resistors; 0.78 degrees at worst in
+run F) and the planted layout
+fault (tests/faults/layout_if_riser.patch, one quad collector landing on the wrong IF
+port), which LVS catches. signoff/rx.toml simulates the extracted core in every
+testbench that holds it.
 
 ## Sign-off
 
 The project is judged by `signoff`, the sign-off tool installed on the design machines.
 The project needs it and does not contain it. `signoff run signoff/rx.toml` runs every
-testbench at the tt, slow and fast corners, the eight fixed-seed mismatch samples and
-the planted fault, and holds each figure to the specification's limits in
+testbench at the tt, slow and fast corners, the fixed-seed mismatch samples and the
+planted start-up fault, and holds each figure to the specification's limits in
 signoff/rx.limits.toml (a copy of the locked file) and to the project's own rows in
-signoff/rx.toml. Only a run whose last line is SIGNOFF PASS is signed off. Every row or
-part that is not met or not built yet is listed in signoff/pending with its reason, and
-CI prints that list.
+signoff/rx.toml. `signoff run signoff/mixer_core.toml` signs off the drawn core. Only a
+run whose last line is SIGNOFF PASS is signed off. Every row or part that is not met or
+not built yet is listed in signoff/pending with its reason, and CI prints that list.
 
 ## Commands
 
-Both commands do all their own set-up on a fresh machine with the kit under PDK_ROOT,
-ngspice and signoff on PATH. A missing one stops them with an error.
+Every command does its own set-up on a fresh machine with the kit under PDK_ROOT and
+ngspice, klayout and signoff on PATH. A missing one stops it with an error.
 
 | Command | What it runs |
 |---|---|
 | `make` | the chain testbench at tt, printing conversion gain, LO rejection and power |
-| `make test` | what CI runs: pytest, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make test` | what CI runs: the layout, pytest, the probe check, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make layout` | build/layout/mixer_core.gds from layout/mixer_core.py |
+| `make layout-png` | doc/mixer_core_layout.png from the layout |
+| `make crossings` | every testbench at the crossings of the ranges (crossings/), outside CI, about 3 CPU hours |
+| `make ramp-slow` | the 200 us supply ramp at slow, fast and ss at 85 C, outside CI |
 
 `.ci/run` installs the Python packages it uses (numpy, pytest) and calls `make test`.
-`python3 tools/probes.py` rewrites the device-voltage probes of the power and chain
-testbenches after a cell changes, and `make test` fails when they are stale.
+`python3 tools/probes.py` rewrites the device-voltage probes of the power, chain,
+sequence and slow-ramp testbenches after a cell changes, and `make test` fails when they
+are stale. `python3 tools/nodeset.py` writes benches/rx_nodeset.inc, the receiver's
+starting guess for Newton, from a supply ramp at tt.
 
 ## Integration
 
-- vdig must be valid before vcc rises and until vcc has fallen. vdig is the standby
-  hold level of every HBT stack, so with vcc up and vdig at 0 V the upper HBTs would
-  see the whole supply. Only supply ramps with vdig rising together with vcc are
-  simulated.
-- vcc and vdig must take 2 us or longer to rise. With a 1 us ramp the LO followers
-  saw 1.65 V from collector to emitter, because their base bias lags vdig through its
-  standby hold. The power testbench ramps over 2 us with pd low.
+- vdig must be valid before vcc rises. vcc may rise and fall while vdig is up, in either
+  pd state, and vdig then draws only leakage. vcc rising with vdig at 0 V is not simulated.
 - The five vcc pins are tied together outside the block and decoupled there.
 - pd is a 1.2 V CMOS input, high for standby. The LO must be off in standby.
+- Only 2 us and 200 us supply ramps have been simulated. The 200 us ramp ends biased
+  with every device inside its ratings at slow, fast and ss at 85 C (run X2). The
+  2 us ramp overstresses the upper HBTs at slow, at tt and at every cold crossing
+  (signoff/pending), so supplies should ramp slowly, and the receiver should be kept in
+  standby for a while after a fast ramp.

@@ -7,3 +7,5 @@ The two operating points were compared node by node (`print all` after each `op`
 Since the node voltages cannot show it, the tia and lna testbenches now check a small-signal parameter against a large-signal one on the operating point of each analysis: gpi times VT over the base current of the TIA input pair (both copies) and of the LNA's Q1. It is 1 to 2 when sound and was 64 in the failing run. Outside 0.5 to 4 the analysis is repeated after a ramp with the next step (1, 2 then 0.5 ns for the TIA; 2, 1 then 0.5 ns for the LNA), and if no step gives a sound point the testbench prints no figure and fails. The chain and power testbenches are transients, which re-evaluate every device at each step, so this state cannot reach their figures.
 
 Figures of the TIA testbench taken before this check may rest on the bad state. At the tt corner at 85 C the common-mode phase margin was 76.7 degrees after a 2 ns ramp and 86.3 degrees after a 1 ns ramp on the same cells; the checked testbench settles which of the two is sound.
+
+The check found the state at tt and at fast at -20 C in CI, where the 2 ns ramp gave a sound point, and at several crossings. At ff with best-case passives, 1.71 V, -20 C and vdig 1.32 V, all three ramps ended in it (gpi 7 to 22 times ib/VT), so the testbench prints no phase margin there; that crossing stays on signoff/pending. Why the ramp leaves this state, and why a ramp's step decides it, was not found: the node voltages, currents and gm are sound in every case, and only the junction conductances are off.
