@@ -52,12 +52,13 @@ fast corner and 85 C (doc/notes, 'TIA common-mode loop through the hold').
 
 Every figure below is from run F, the CI run (`bash .ci/run`, which calls
 `signoff run signoff/mixer_core.toml` and `signoff run signoff/rx.toml`) in a fresh clone
-of commit 06743f9 on 2026-12-21, on this 8-core machine with nothing else running. All
+of commit 06743f9 on 2026-12-21, on this 8-core machine, which other runs of this issue
+shared for about half of run F's length (section CPU time). All
 blocks are simulated from their SPICE netlists, with the drawn mixer core extracted
 (capacitance only) in every testbench that holds it; signoff's status words "on the
 schematic" refer to the blocks that are not drawn. Worst is the worst value over the
 corners, temperatures and samples that the row runs, and the range is over the same runs.
-The first block of rows is the specification's, the second the project's own.
+The rows down to model_rx_nf are the specification's, the rest the project's own.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -137,20 +138,21 @@ to the rows by reading them, marked "by hand". VCE is the largest npn13G2 collec
 emitter voltage (limit 1.5 V), MOS the largest voltage across any two sg13_lv terminals
 (limit 1.65 V); "ramp" is the 2 us supply ramp with pd low, and the plain VCE and MOS are
 taken in standby and through enable. Every figure is from the blocks' netlists with the
-drawn mixer core extracted. Each command was also given `--samples 0`, `-j 1` and an
-output folder of its own. The runs:
+drawn mixer core extracted. Each command was also given `--samples 0`, `-j 1` (ramp_slow
+`-j 3`) and an output folder of its own. The runs:
 
 - X0: the commands at commit b83455b, before the TIA's input holds moved to vref and
   before the chain's settings changed. The lna and core cells and the core testbench
   are unchanged since (the lna testbench holds the whole receiver, and its figures at
-  the three CI corners moved by less than 0.05 dB with the TIA change); the chain at slow_hot has not been rerun since the TIA change,
-  so its X0 figures describe the earlier TIA.
+  the three CI corners moved by less than 0.05 dB with the TIA change); the chain at
+  slow_hot has not been rerun since the TIA change, so its X0 figures describe the
+  earlier TIA.
 - X1: the commands at commit 53ea0e8, whose cells, power and sequence testbenches are
   those of this release.
 - X2: the tia and ramp_slow commands at commit 06743f9 or its parent 5a69353, which share
-  every cell and the tia testbench (X2s: one scratch copy, named in its row), the tia testbench checking every
-  operating point's small-signal state (doc/notes, 'Small-signal parameters after the supply-ramp
-  operating point').
+  every cell and the tia testbench, with the tia testbench checking the small-signal
+  state of every operating point (doc/notes, 'Small-signal parameters after the
+  supply-ramp operating point'). X2s is one scratch copy, named in its row.
 
 Each crossing that misses a row is on signoff/pending (the crossing_* rows, or the row
 itself where CI also misses it).
