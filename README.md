@@ -223,19 +223,16 @@ hold at every crossing in run X2.
 | sequence | about 20 s a run | user time of `signoff sim signoff/rx.toml sequence` (3 runs, 61 s) at commit 53ea0e8 | 3 |
 | tia | 280 to 300 s a run, more when a ramp must be repeated | user time of scratch copies of the tt decks at -20 and 85 C at commit 53ea0e8 (279 and 303 s), before the small-signal check; in run F the tt runs took 780 and 801 s of wall time, each repeating its ramps | 6 |
 
-Run F, the whole of CI, took 60 min 15 s of wall time and 289 min 45 s of user CPU time.
-It shared the machine with crossing runs of this issue for about half its length (two
-TIA runs in its first 20 minutes, then about seven simulations from its 13th to its 39th
-minute), so its wall time is longer than CI's on an otherwise idle machine. Its CPU time
-alone, spread perfectly over 8 cores, is 36 minutes, so CI does not hold the 30-minute
-budget: about 36 to 40 minutes is to be expected on an idle 8-core machine (run E, at
-commit 53ea0e8 with 20 ns of settling and three other simulations beside it for a
-quarter of its length, took 42.5 minutes and failed on the operating point of the
-chain at fast and one fast sample, which the 0.5 ns ramp step of this release mends). The chain's 28 runs are about 85% of it, at
-8 to 13 minutes each on a full machine with the extracted core. The transients
-are as short as the 0.2 dB criterion allows (below), and the runs are the ones that the
-rows ask for, so the overrun stays until a chain run costs less, and is listed on
-signoff/pending as ci_budget.
+Run F, the whole of CI, took 60 min 15 s of wall time and 289 min 45 s of user CPU time,
+sharing the machine with crossing runs of this issue for about half its length. Run H,
+`bash .ci/run` in a fresh clone of commit 0f371f3 (the cells, testbenches and
+configurations of run F) with nothing else running, took 42 min 54 s of wall time and
+277 min 32 s of user CPU time and ended green with the same last lines. So CI does not
+hold the 30-minute budget. The chain's 28 runs are about 85% of it, at 6 to 7 minutes of
+wall time each in run H with eight running together. The transients are as short as the
+0.2 dB criterion allows (below), and the runs are the ones that the rows ask for, so the
+overrun stays until a chain run costs less, and is listed on signoff/pending as
+ci_budget.
 
 ### Chain settings
 
