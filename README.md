@@ -228,7 +228,7 @@ sharing the machine with crossing runs of this issue for about half its length. 
 `bash .ci/run` in a fresh clone of commit 0f371f3 (the cells, testbenches and
 configurations of run F) with nothing else running, took 42 min 54 s of wall time and
 277 min 32 s of user CPU time and ended green with the same last lines. So CI does not
-hold the 30-minute budget. The chain's 28 runs are about 85% of it, at 6 to 7 minutes of
+hold the 30-minute budget. The chain's 28 runs are about 85% of it, at 6 to 12 minutes of
 wall time each in run H with eight running together. The transients are as short as the
 0.2 dB criterion allows (below), and the runs are the ones that the rows ask for, so the
 overrun stays until a chain run costs less, and is listed on signoff/pending as
