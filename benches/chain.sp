@@ -18,7 +18,14 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
 * antenna port and bench balun, off chip
-vrf rf_emf 0 dc 0 sin(0 {arf} {frf})
+* One generator, two tones in turn: the image tone at LO plus 10 MHz for 990 of its
+* periods (114.98 ns), then the wanted tone. vimg_stop is vimg delayed by a whole
+* number of periods and inverted, so the image tone ends exactly at tswitch with no
+* DC step, and the wanted tone starts there from zero.
+.param fimg=8.61g tswitch={990/fimg}
+vimg rf_emf rf_a dc 0 sin(0 {arf} {fimg})
+vimg_stop rf_a rf_b dc 0 sin(0 {-arf} {fimg} {tswitch})
+vrf rf_b 0 dc 0 sin(0 {arf} {frf} {tswitch})
 rrf rf_emf rf_in 50
 vlop lo_emf_p 0 dc 0 sin(0 {alo} {flo})
 vlon lo_emf_n 0 dc 0 sin(0 {-alo} {flo})
@@ -33,12 +40,15 @@ xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
 * operating point from the receiver's starting guess, small gmin and node shunts
-* Transient: trapezoidal steps of at most 5 ps (11 a period at 17.21 GHz), 15 ns
-* of settling, then one IF period. Against Gear steps of 2 ps and 30 ns of
-* settling this moved conversion gain and the rejection of mismatch samples by
-* 0.16 dB or less at tt and slow (README, CPU time), at about half the CPU time.
-* Trapezoidal runs from 2 to 8 ps suggest that Gear's damping at 17 GHz had
+* Transient: trapezoidal steps of at most 5 ps (11 a period at 17.21 GHz). Against
+* Gear steps of 2 ps and 30 ns of settling this moved conversion gain and the
+* rejection of mismatch samples by 0.16 dB or less at tt and slow (README, CPU
+* time). Trapezoidal runs from 2 to 8 ps suggest that Gear's damping at 17 GHz had
 * cost about 0.1 to 0.5 dB of those figures at 2 ps.
+* One transient carries both tones (README, chain settings): the image tone settles
+* for 15 ns and its IF is read over one whole IF period ending at tswitch; the
+* wanted tone settles for 10 ns and its IF is fitted over half an IF period
+* (benches/ifdft.py). One operating point and 175 ns instead of two of each and 230 ns.
 .options method=trap reltol=1e-3 gmin=1e-10 rshunt=1e10 noopiter
 
 .control
@@ -75,33 +85,44 @@ save v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
 * operating point
 * Newton starts from the receiver's guess (benches/rx_nodeset.inc). Where it and the
 * stepping fail, a 2 us supply ramp lands on the biased state. After such a ramp
-* ngspice-45 leaves every source at 0 V for the next analysis, so each transient starts
+* ngspice-45 leaves every source at 0 V for the next analysis, so the transient starts
 * from a reset and checks the bias on its own. The ramp's step is 0.5 ns: with 2 ns
 * the ramp stopped on 'timestep too small' at fast and at one fast mismatch sample,
 * and with 1 ns at another, while 0.5 ns found the operating point of all 28 runs
 * that CI makes.
 optran 1 1 1 0.5n 4u 2u
 
-* wanted tone
+* image tone, then the wanted tone
 reset
-tran 5p 115n 10n 5p
+tran 5p 175n 10n 5p
 let ifout = v(if_p) - v(if_n)
-wrdata if_rf.txt ifout
+wrdata if_out.txt ifout
+* the windows that benches/ifdft.py reads: the image's IF period ends at tswitch, the
+* wanted tone's half period starts 10 ns after it
+let image_stop = 990 / 8.61e9
+let image_start = image_stop - 100e-9
+let wanted_start = image_stop + 10e-9
+let wanted_stop = wanted_start + 50e-9
+echo "image_stop $&image_stop" > if_windows.txt
+echo "wanted_start $&wanted_start" >> if_windows.txt
+echo "wanted_stop $&wanted_stop" >> if_windows.txt
 
-meas tran icc_bias avg i(vbias_pin) from=15n to=115n
-meas tran icc_lna avg i(vlna_pin) from=15n to=115n
-meas tran icc_lo avg i(vlo_pin) from=15n to=115n
-meas tran icc_mix avg i(vmix_pin) from=15n to=115n
-meas tran icc_tia avg i(vtia_pin) from=15n to=115n
-meas tran idig avg i(vdig_pin) from=15n to=115n
+* supply currents with a -50 dBm tone on, over both tones after 15 ns of settling
+meas tran icc_bias avg i(vbias_pin) from=15n to=175n
+meas tran icc_lna avg i(vlna_pin) from=15n to=175n
+meas tran icc_lo avg i(vlo_pin) from=15n to=175n
+meas tran icc_mix avg i(vmix_pin) from=15n to=175n
+meas tran icc_tia avg i(vtia_pin) from=15n to=175n
+meas tran idig avg i(vdig_pin) from=15n to=175n
 * a dead bias core would pass the device rows, so nothing is printed without it
 if icc_bias > -0.2m
   echo "error: bias cell draws $&icc_bias A, the receiver is not biased"
   quit 1
 end
 
-* IF output offset, differential DC over the same window
-meas tran if_offset avg ifout from=15n to=115n
+* IF output offset, differential DC over the image tone's IF period, where the
+* -50 dBm tone's IF is tens of dB under the wanted one's and averages out
+meas tran if_offset avg ifout from=$&image_start to=$&image_stop
 let if_offset_mv = 1e3 * if_offset
 echo "if_offset_mv = $&if_offset_mv"
 
@@ -119,8 +140,7 @@ compose loamps values $&lo0 $&lo90 $&lo180 $&lo270
 let lomin = vecmin(loamps)
 echo "lo_amp_min_v = $&lomin"
 
-* device voltages, on the wanted-tone run only
-* The image run differs by one -50 dBm tone, so it cannot move a device voltage.
+* device voltages over the whole record, both tones
 define mx(a, b) (a + b + abs(a - b)) / 2
 * probes begin: hbt
 let vce = 0 * time
@@ -350,16 +370,5 @@ let mos_max = vecmax(vmos)
 echo "vce_max_v = $&vce_max"
 echo "mos_v_max = $&mos_max"
 
-* image tone at LO plus 10 MHz
-reset
-alter @vrf[sin] = [ 0 2m 8.61g ]
-tran 5p 115n 10n 5p
-meas tran icc_bias avg i(vbias_pin) from=15n to=115n
-if icc_bias > -0.2m
-  echo "error: bias cell draws $&icc_bias A in the image run, the receiver is not biased"
-  quit 1
-end
-let ifout = v(if_p) - v(if_n)
-wrdata if_lo.txt ifout
 .endc
 .end

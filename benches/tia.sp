@@ -82,137 +82,77 @@ save hold xbias.eb xbias.st vbias_pin#branch vopen_pin#branch vclosed_pin#branch
 * operating point (about 1 to 2 when sound, 64 in that run), and repeats with the
 * next ramp step when it is off. The limits are 0.5 and 4.
 
-* differential loop, voltage injection
-set ok = 0
-foreach step 1n 2n 0.5n
-  if $ok = 0
-    reset
-    optran 1 1 1 $step 4u 2u
-    alter @vdm_p[acmag]=1
-    alter @vdm_n[acmag]=1
-    alter @vdm_n[acphase]=180
-    ac dec 40 1e4 1e11
-    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
-    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
-    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
-      set ok = 1
-      set dmv_ac = $curplot
-      setplot previous
-      set dmv_op = $curplot
-    else
-      echo "note: dmv: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
+* Three analyses, each on its own operating point:
+*   1  voltage injection, differential (vdm) and common-mode (vcm) together
+*   2  current injection, differential (idm) and common-mode (icm) together
+*   3  transimpedance, 1 A into in_n and out of in_p of the closed copy
+* The differential quantities are the odd part of the two halves and the common-mode
+* ones the even part, so on this bench, symmetric about its differential axis, each
+* loop sees only its own injection. Against four separate analyses at tt and 85 C,
+* with the drawn core, this moved the differential phase margin by 0.03 deg and
+* left the common-mode margin, both loop gains and the transimpedance unchanged
+* (README, TIA settings), for two ramps fewer.
+* The ramp that left a sound state leads the next analysis, because the same ramp
+* gives the same state (at tt and -20 C the 1 ns ramp gives gpi at 7 times ib/VT).
+set steps = ( 1n 2n 0.5n )
+foreach analysis 1 2 3
+  set ok = 0
+  foreach step $steps
+    if $ok = 0
+      reset
+      optran 1 1 1 $step 4u 2u
+      if $analysis = 1
+        alter @vdm_p[acmag]=1
+        alter @vdm_n[acmag]=1
+        alter @vdm_n[acphase]=180
+        alter @vcm_p[acmag]=1
+        alter @vcm_n[acmag]=1
+        ac dec 40 1e4 1e11
+      end
+      if $analysis = 2
+        alter @idm_p[acmag]=1
+        alter @idm_n[acmag]=1
+        alter @idm_n[acphase]=180
+        alter @icm_p[acmag]=1
+        alter @icm_n[acmag]=1
+        ac dec 40 1e4 1e11
+      end
+      if $analysis = 3
+        alter @iin_p[acmag]=1
+        alter @iin_p[acphase]=180
+        alter @iin_n[acmag]=1
+        ac lin 1 10e6 10e6
+      end
+      let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
+      let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
+      if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
+        set ok = 1
+        set good_step = $step
+        set ac_plot = $curplot
+        setplot previous
+        set op_plot = $curplot
+      else
+        echo "note: analysis $analysis: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
+      end
     end
   end
-end
-if $ok = 0
-  echo "error: dmv: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
-  quit 1
-end
-
-* differential loop, current injection
-set ok = 0
-foreach step 1n 2n 0.5n
   if $ok = 0
-    reset
-    optran 1 1 1 $step 4u 2u
-    alter @idm_p[acmag]=1
-    alter @idm_n[acmag]=1
-    alter @idm_n[acphase]=180
-    ac dec 40 1e4 1e11
-    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
-    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
-    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
-      set ok = 1
-      set dmi_ac = $curplot
-      setplot previous
-      set dmi_op = $curplot
-    else
-      echo "note: dmi: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
-    end
+    echo "error: analysis $analysis: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
+    quit 1
   end
-end
-if $ok = 0
-  echo "error: dmi: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
-  quit 1
-end
-
-* common-mode loop, voltage injection
-set ok = 0
-foreach step 1n 2n 0.5n
-  if $ok = 0
-    reset
-    optran 1 1 1 $step 4u 2u
-    alter @vcm_p[acmag]=1
-    alter @vcm_n[acmag]=1
-    ac dec 40 1e4 1e11
-    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
-    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
-    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
-      set ok = 1
-      set cmv_ac = $curplot
-      setplot previous
-      set cmv_op = $curplot
-    else
-      echo "note: cmv: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
-    end
+  set steps = ( $good_step 1n 2n 0.5n )
+  if $analysis = 1
+    set v_ac = $ac_plot
+    set v_op = $op_plot
   end
-end
-if $ok = 0
-  echo "error: cmv: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
-  quit 1
-end
-
-* common-mode loop, current injection
-set ok = 0
-foreach step 1n 2n 0.5n
-  if $ok = 0
-    reset
-    optran 1 1 1 $step 4u 2u
-    alter @icm_p[acmag]=1
-    alter @icm_n[acmag]=1
-    ac dec 40 1e4 1e11
-    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
-    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
-    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
-      set ok = 1
-      set cmi_ac = $curplot
-      setplot previous
-      set cmi_op = $curplot
-    else
-      echo "note: cmi: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
-    end
+  if $analysis = 2
+    set i_ac = $ac_plot
+    set i_op = $op_plot
   end
-end
-if $ok = 0
-  echo "error: cmi: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
-  quit 1
-end
-
-* transimpedance, 1 A into in_n and out of in_p of the closed copy
-set ok = 0
-foreach step 1n 2n 0.5n
-  if $ok = 0
-    reset
-    optran 1 1 1 $step 4u 2u
-    alter @iin_p[acmag]=1
-    alter @iin_p[acphase]=180
-    alter @iin_n[acmag]=1
-    ac lin 1 10e6 10e6
-    let ratio_open = @q.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xamp.xq1.qnpn13g2[ib]
-    let ratio_closed = @q.xtia.xamp.xq1.qnpn13g2[gpi] * 8.617e-5 * ($temp + 273.15) / @q.xtia.xamp.xq1.qnpn13g2[ib]
-    if ratio_open > 0.5 and ratio_open < 4 and ratio_closed > 0.5 and ratio_closed < 4
-      set ok = 1
-      set zt_ac = $curplot
-      setplot previous
-      set zt_op = $curplot
-    else
-      echo "note: zt: input pair gpi at $&ratio_open and $&ratio_closed times ib/VT after the $step ramp, repeated"
-    end
+  if $analysis = 3
+    set zt_ac = $ac_plot
+    set zt_op = $op_plot
   end
-end
-if $ok = 0
-  echo "error: zt: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
-  quit 1
 end
 
 * bias check on the operating point of every analysis
@@ -221,7 +161,7 @@ end
 * and 1.2 to 1.9 times the core current, so the start-up node is checked with the core
 * drop. A dead core or TIA still leaves the TIA inputs near the hold rail through the
 * standby holds, so the supply currents are checked as well as the input voltages.
-foreach point $dmv_op $dmi_op $cmv_op $cmi_op $zt_op
+foreach point $v_op $i_op $zt_op
   setplot $point
   let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
   let core = v(xbias.eb) / dvbe
@@ -249,17 +189,17 @@ foreach point $dmv_op $dmi_op $cmv_op $cmi_op $zt_op
 end
 
 * Tian's loop gain from the half-circuit quantities
-setplot $dmv_ac
-let vx1 = ({$dmv_ac}.v(fb_p) - {$dmv_ac}.v(fb_n)) / 2
-let ix1 = ({$dmv_ac}.i(vdm_p) - {$dmv_ac}.i(vdm_n)) / 2
-let vx2 = ({$dmi_ac}.v(fb_p) - {$dmi_ac}.v(fb_n)) / 2
-let ix2 = ({$dmi_ac}.i(vdm_p) - {$dmi_ac}.i(vdm_n)) / 2
+setplot $v_ac
+let vx1 = ({$v_ac}.v(fb_p) - {$v_ac}.v(fb_n)) / 2
+let ix1 = ({$v_ac}.i(vdm_p) - {$v_ac}.i(vdm_n)) / 2
+let vx2 = ({$i_ac}.v(fb_p) - {$i_ac}.v(fb_n)) / 2
+let ix2 = ({$i_ac}.i(vdm_p) - {$i_ac}.i(vdm_n)) / 2
 let tdm = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
 
-let vx1 = ({$cmv_ac}.v(quad_p) + {$cmv_ac}.v(quad_n)) / 2
-let ix1 = ({$cmv_ac}.i(vcm_p) + {$cmv_ac}.i(vcm_n)) / 2
-let vx2 = ({$cmi_ac}.v(quad_p) + {$cmi_ac}.v(quad_n)) / 2
-let ix2 = ({$cmi_ac}.i(vcm_p) + {$cmi_ac}.i(vcm_n)) / 2
+let vx1 = ({$v_ac}.v(quad_p) + {$v_ac}.v(quad_n)) / 2
+let ix1 = ({$v_ac}.i(vcm_p) + {$v_ac}.i(vcm_n)) / 2
+let vx2 = ({$i_ac}.v(quad_p) + {$i_ac}.v(quad_n)) / 2
+let ix2 = ({$i_ac}.i(vcm_p) + {$i_ac}.i(vcm_n)) / 2
 let tcm = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
 
 * Phase margin at the first unity crossing. A loop that never crosses, or

@@ -28,27 +28,69 @@ def test_available_input_is_one_millivolt():
     assert ifdft.gain_db(31.6228e-3) == pytest.approx(30.0, abs=1e-3)
 
 
+def test_bin_of_image_tone_before_the_switch():
+    time, value = ifdft.read_wrdata(CASES / "ifdft_switch.txt")
+    windows = ifdft.read_windows(CASES / "ifdft_windows.txt")
+    assert ifdft.bin_amplitude(time, value, 10e6, stop=windows["image_stop"]) == pytest.approx(0.005, rel=5e-3)
+
+
+def test_fit_of_wanted_tone_over_half_a_period():
+    time, value = ifdft.read_wrdata(CASES / "ifdft_switch.txt")
+    windows = ifdft.read_windows(CASES / "ifdft_windows.txt")
+    amplitude = ifdft.fit_amplitude(time, value, 10e6, windows["wanted_start"], windows["wanted_stop"])
+    assert amplitude == pytest.approx(0.1, rel=2e-3)
+
+
+def test_fit_ignores_dc_and_second_harmonic():
+    time = np.linspace(0, 50e-9, 5001)
+    value = 0.7 + 0.05 * np.cos(2 * np.pi * 20e6 * time + 0.8)
+    assert ifdft.fit_amplitude(time, value, 10e6, 0.0, 50e-9) < 1e-6
+
+
+def test_fit_outside_the_record_fails():
+    time, value = ifdft.read_wrdata(CASES / "ifdft_switch.txt")
+    with pytest.raises(ifdft.MeasurementError, match="outside the record"):
+        ifdft.fit_amplitude(time, value, 10e6, 150e-9, 200e-9)
+
+
 def test_main_prints_gain_and_rejection(tmp_path, capsys):
-    shutil.copy(CASES / "ifdft_wanted.txt", tmp_path / "if_rf.txt")
-    shutil.copy(CASES / "ifdft_image.txt", tmp_path / "if_lo.txt")
+    shutil.copy(CASES / "ifdft_switch.txt", tmp_path / "if_out.txt")
+    shutil.copy(CASES / "ifdft_windows.txt", tmp_path / "if_windows.txt")
     ifdft.main(str(tmp_path))
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["cg_db"]) == pytest.approx(40.0, abs=0.05)
-    assert float(out["lo_rejection_db"]) == pytest.approx(20 * math.log10(20), abs=0.15)
+    assert float(out["cg_db"]) == pytest.approx(40.0, abs=0.02)
+    assert float(out["lo_rejection_db"]) == pytest.approx(20 * math.log10(20), abs=0.05)
 
 
 def test_rejection_sign_follows_the_records(tmp_path, capsys):
-    shutil.copy(CASES / "ifdft_image.txt", tmp_path / "if_rf.txt")
-    shutil.copy(CASES / "ifdft_wanted.txt", tmp_path / "if_lo.txt")
+    shutil.copy(CASES / "ifdft_switch_swapped.txt", tmp_path / "if_out.txt")
+    shutil.copy(CASES / "ifdft_windows.txt", tmp_path / "if_windows.txt")
     ifdft.main(str(tmp_path))
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(out["lo_rejection_db"]) == pytest.approx(-20 * math.log10(20), abs=0.15)
+    assert float(out["cg_db"]) == pytest.approx(20 * math.log10(5), abs=0.05)
+    assert float(out["lo_rejection_db"]) == pytest.approx(-20 * math.log10(20), abs=0.05)
 
 
 def test_missing_record_fails(tmp_path):
-    shutil.copy(CASES / "ifdft_wanted.txt", tmp_path / "if_rf.txt")
+    shutil.copy(CASES / "ifdft_windows.txt", tmp_path / "if_windows.txt")
     with pytest.raises(ifdft.MeasurementError, match="no such file"):
         ifdft.main(str(tmp_path))
+
+
+def test_missing_windows_fail(tmp_path):
+    shutil.copy(CASES / "ifdft_switch.txt", tmp_path / "if_out.txt")
+    with pytest.raises(ifdft.MeasurementError, match="no such file"):
+        ifdft.main(str(tmp_path))
+
+
+def test_garbled_windows_fail():
+    with pytest.raises(ifdft.MeasurementError, match="not a number"):
+        ifdft.read_windows(CASES / "ifdft_windows_garbled.txt")
+
+
+def test_windows_out_of_order_fail():
+    with pytest.raises(ifdft.MeasurementError, match="out of order"):
+        ifdft.read_windows(CASES / "ifdft_windows_order.txt")
 
 
 def test_garbled_record_fails():
