@@ -50,10 +50,9 @@ fast corner and 85 C (doc/notes, 'TIA common-mode loop through the hold').
 
 ## Results
 
-Every figure below is from run F, the CI run (`bash .ci/run`, which calls
+Every figure below is from run J, the CI run (`bash .ci/run`, which calls
 `signoff run signoff/mixer_core.toml` and `signoff run signoff/rx.toml`) in a fresh clone
-of commit 06743f9 on 2026-12-21, on this 8-core machine, which other runs of this issue
-shared for about half of run F's length (section CPU time). All
+of commit 7e566a0 on 2026-12-21, on this 8-core machine with nothing else running. All
 blocks are simulated from their SPICE netlists, with the drawn mixer core extracted
 (capacitance only) in every testbench that holds it; signoff's status words "on the
 schematic" refer to the blocks that are not drawn. Worst is the worst value over the
@@ -62,29 +61,29 @@ The rows down to model_rx_nf are the specification's, the rest the project's own
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| conversion_gain | at least 30 dB | 38.969 dB | slow | 38.969 to 41.096 | met |
-| conversion_gain_typical | at least 30 dB | 40.449 dB | tt | 40.449 to 40.449 | met |
-| lo_rejection | at least 25 dB | 86.331 dB | slow | 86.331 to 89.57 | met |
-| lo_rejection_mismatch | at least 25 dB | 38.438 dB | tt sample 4 | 38.438 to 55.113 | met |
+| conversion_gain | at least 30 dB | 38.967 dB | slow | 38.967 to 41.062 | met |
+| conversion_gain_typical | at least 30 dB | 40.418 dB | tt | 40.418 to 40.418 | met |
+| lo_rejection | at least 25 dB | 86.322 dB | slow | 86.322 to 89.538 | met |
+| lo_rejection_mismatch | at least 25 dB | 38.384 dB | tt sample 4 | 38.384 to 55.096 | met |
 | lna_noise_figure | at most 5.5 dB | 3.5496 dB | slow temp=85 | 1.7046 to 3.5496 | met |
 | input_match | at most -8 dB | -14.07 dB | slow temp=85 | -30.739 to -14.07 | met |
-| total_power | at most 24 mW | 19.805 mW | tt | 19.805 to 19.805 | met |
+| total_power | at most 24 mW | 19.803 mW | tt | 19.803 to 19.803 | met |
 | standby_current | at most 1 uA | 0.45114 uA | fast | 0.10057 to 0.45114 | met |
 | bias_settling | at most 1 us | 0.60396 us | slow | 0.26606 to 0.60396 | met |
 | bias_startup | at least 0.98, at most 1.02  | 0.99996 | slow | 0.99996 to 1 | met |
-| hbt_vce_active | at most 1.5 V | 1.3489 V | slow | 1.2741 to 1.3489 | met |
+| hbt_vce_active | at most 1.5 V | 1.3489 V | slow | 1.2742 to 1.3489 | met |
 | hbt_vce_standby | at most 1.5 V | 1.4955 V | fast | 1.3346 to 1.4955 | met |
-| tia_dm_phase_margin | at least 45 deg | 87.365 deg | fast temp=-20 | 87.365 to 91.29 | met |
+| tia_dm_phase_margin | at least 45 deg | 87.335 deg | fast temp=-20 | 87.335 to 91.265 | met |
 | tia_cm_phase_margin | at least 45 deg | 67.518 deg | fast temp=-20 | 67.518 to 86.834 | met |
 | model_agreement | at most 1.5 dB | none |  |  | not measured |
 | model_iip3 | at least -30 dBm | none |  |  | not measured (stretch) |
 | model_rx_nf | at most 12 dB | none |  |  | not measured (stretch) |
 | hbt_vce_active_cold | at most 1.5 V | 1.2909 V | fast temp=-20 | 1.2909 to 1.2909 | met |
-| lo_rejection_mismatch_corners | at least 25 dB | 34.022 dB | fast sample 4 | 34.022 to 63.897 | met |
+| lo_rejection_mismatch_corners | at least 25 dB | 33.974 dB | fast sample 4 | 33.974 to 63.879 | met |
 | mos_voltage_active | at most 1.65 V | 1.4777 V | fast | 1.1122 to 1.4777 | met |
 | mos_voltage_standby | at most 1.65 V | 1.518 V | fast | 1.389 to 1.518 | met |
 | transconductor_vce | at least 0.4 V | 0.51815 V | slow | 0.51815 to 0.83982 | met |
-| lo_amplitude | at least 0.12 V | 0.14393 V | fast | 0.14393 to 0.14738 | met |
+| lo_amplitude | at least 0.12 V | 0.14267 V | fast | 0.14267 to 0.14656 | met |
 | hbt_vce_ramp | at most 1.5 V | 1.5757 V | slow | 1.4207 to 1.5757 | missed, pending |
 | mos_voltage_ramp | at most 1.65 V | 1.6653 V | slow | 1.4563 to 1.6653 | missed, pending |
 | vdig_current_vcc_off | at most 1 uA | 0.012682 uA | fast | 0.00015855 to 0.012682 | met |
@@ -92,21 +91,21 @@ The rows down to model_rx_nf are the specification's, the rest the project's own
 | mos_voltage_sequence | at most 1.65 V | 1.6651 V | slow | 1.5805 to 1.6651 | missed, pending |
 | hbt_vce_standby_cold | at most 1.5 V | 1.4946 V | fast temp=-20 | 1.4946 to 1.4946 | met |
 
-Over the eight fixed-seed mismatch samples, conversion gain was 38.96 to 41.10 dB at tt,
-37.16 to 39.76 dB at slow and 39.71 to 41.72 dB at fast, and the rejection 38.4 to 55.1 dB
-at tt, 37.5 to 63.9 dB at slow and 34.0 to 51.9 dB at fast (run F). The
+Over the eight fixed-seed mismatch samples, conversion gain was 38.91 to 41.06 dB at tt,
+37.15 to 39.77 dB at slow and 39.69 to 41.67 dB at fast, and the rejection 38.4 to 55.1 dB
+at tt, 37.5 to 63.9 dB at slow and 34.0 to 51.8 dB at fast (run J). The
 nominal rejection at every corner, 86 to 90 dB, is the floor of a symmetric netlist and
 shows nothing about the trap or the high-pass; the mismatch rows are the ones that can
-fail. The IF output's differential DC offset was -1.85 mV at tt, -7.36 mV at slow and
-+4.38 mV at fast without mismatch, and over the samples -19.6 to +13.1 mV at tt,
--17.5 to -5.1 mV at slow and -26.1 to +29.5 mV at fast (run F, chain.if_offset_mv).
-Power was 19.80 mW at tt, the corner its limit applies to, 13.96 mW at slow and
-28.78 mW at fast. The planted start-up fault (tests/faults/startup_off.patch, the start-up
-device's gate tied to ground) was caught by bias_startup in run F: at two of the three
-corners the power testbench saw a dead core and printed no start-up ratio. The planted
-layout fault (tests/faults/layout_if_riser.patch) was caught by LVS in the mixer_core
-sign-off of the same run, which ended in SIGNOFF PASS; the receiver's ended in SIGNOFF
-OPEN, every failed row being on signoff/pending.
+fail. The IF output's differential DC offset, taken over the image tone's IF period, was
+-1.89 mV at tt, -7.34 mV at slow and +4.38 mV at fast without mismatch, and over the
+samples -19.5 to +12.9 mV at tt, -17.7 to -5.3 mV at slow and -25.8 to +29.3 mV at fast
+(run J, chain.if_offset_mv). Power was 19.80 mW at tt, the corner its limit applies to,
+13.96 mW at slow and 28.78 mW at fast. The planted start-up fault
+(tests/faults/startup_off.patch, the start-up device's gate tied to ground) was caught by
+bias_startup in run J: at two of the three corners the power testbench saw a dead core
+and printed no start-up ratio. The planted layout fault (tests/faults/layout_if_riser.patch)
+was caught by LVS in the mixer_core sign-off of the same run, which ended in SIGNOFF PASS;
+the receiver's ended in SIGNOFF OPEN, every failed row being on signoff/pending.
 
 The chain, lna and tia testbenches fall back on a supply-ramp transient (ngspice's optran)
 where Newton and the stepping fail, which signoff notes. Every chain run checks that the
@@ -217,22 +216,18 @@ hold at every crossing in run X2.
 
 | Testbench | CPU time at tt | Measured by | Runs in CI |
 |---|---|---|---|
-| chain | about 370 s a run | user time of `signoff sim signoff/rx.toml chain --corner tt` (tt and tt at -20 C, 736 s together) at commit 53ea0e8, with 20 ns of settling and a 2 ns ramp step, seven other simulations running | 28: tt, slow and fast, 8 samples at each, fast at -20 C |
+| chain | about 200 to 240 s a run | wall time of `signoff sim signoff/rx.toml chain --corner tt -j 2` at commit 7e566a0 (tt 202 s, with three other simulations running); 232 to 496 s a run in run J with eight running together, slow the longest | 28: tt, slow and fast, 8 samples at each, fast at -20 C |
 | lna | 45 s a run | user time of `signoff sim signoff/rx.toml lna --corner tt` (-20 and 85 C, 90 s together) at commit 5a69353 | 6 |
 | power | about 21 s a run | user time of `signoff sim signoff/rx.toml power` (4 runs, 85 s) at commit 53ea0e8 | 4, and 3 for the planted fault |
 | sequence | about 20 s a run | user time of `signoff sim signoff/rx.toml sequence` (3 runs, 61 s) at commit 53ea0e8 | 3 |
-| tia | 280 to 300 s a run, more when a ramp must be repeated | user time of scratch copies of the tt decks at -20 and 85 C at commit 53ea0e8 (279 and 303 s), before the small-signal check; in run F the tt runs took 780 and 801 s of wall time, each repeating its ramps | 6 |
+| tia | about 150 s a run, more when a ramp must be repeated | user time of a scratch copy of the tt, 85 C deck with the loops sharing their analyses (152 s, against 287 s with four loop analyses); in run J the tia runs took 133 to 247 s of wall time | 6 |
 
-Run F, the whole of CI, took 60 min 15 s of wall time and 289 min 45 s of user CPU time,
-sharing the machine with crossing runs of this issue for about half its length. Run H,
-`bash .ci/run` in a fresh clone of commit 0f371f3 (the cells, testbenches and
-configurations of run F) with nothing else running, took 42 min 54 s of wall time and
-277 min 32 s of user CPU time and ended green with the same last lines. So CI does not
-hold the 30-minute budget. The chain's 28 runs are about 85% of it, at 6 to 12 minutes of
-wall time each in run H with eight running together. The transients are as short as the
-0.2 dB criterion allows (below), and the runs are the ones that the rows ask for, so the
-overrun stays until a chain run costs less, and is listed on signoff/pending as
-ci_budget.
+Run J, `bash .ci/run` in a fresh clone of commit 7e566a0 with nothing else running, took
+24 min 5 s of wall time and 173 min 10 s of user CPU time and ended green, so CI holds
+the 30-minute budget. Before it, run H (commit 0f371f3) took 42 min 54 s and 277 min
+32 s. The chain's 28 runs took 8957 s of wall time together in run J against about
+13900 s in run H, and the tia runs 1087 s against 2372 s. The two changes are described
+below.
 
 ### Chain settings
 
@@ -256,7 +251,9 @@ solver setting, so it is not a measure of the settings.
 | trapezoidal, 8 ps, 30 ns | | | 39.202, 38.094 | | | 37.184, 36.693 | S1 |
 | Gear, 3 ps, 30 ns | 40.044 | | 38.998, 37.910 | | | 37.028, 36.918 | S1 |
 | trapezoidal, 5 ps, 20 ns, TIA holds on vref | | | 39.406, 38.444 | | | 37.483, 37.547 | S2 |
-| trapezoidal, 5 ps, 15 ns, TIA holds on vref (this release) | | | 39.405, 38.438 | | | 37.482, 37.541 | S2 |
+| trapezoidal, 5 ps, 15 ns, TIA holds on vref | | | 39.405, 38.438 | | | 37.482, 37.541 | S2 |
+| the same, CI of commit 0f371f3 | 40.449 | 39.210, 51.690 | 39.405, 38.438 | 38.969 | 37.500, 51.620 | 37.484, 37.540 | H |
+| one transient, image tone then wanted tone, wanted fitted over half a period (this release) | 40.418 | 39.181, 51.664 | 39.351, 38.384 | 38.967 | 37.499, 51.620 | 37.457, 37.515 | S3, J |
 
 Gains and rejections in dB. S0 is the CI run of commit f7e9907. S1 are scratch copies of
 the decks that S0 wrote, with only the method, step and settling changed and the same
@@ -270,7 +267,51 @@ refused. The trapezoidal figures converge as the step shrinks, while Gear's damp
 closer to the converged ones than the earlier ones were. The same scratch runs put the
 CPU time of one chain run at tt at about 360 s with 5 ps steps against about 900 s
 before; both under a full machine. A tolerance of 2e-3 instead of 1e-3, or vntol of
-10 uV, saved nothing measurable.
+10 uV, saved nothing measurable, and neither did abstol of 1 nA: the transient takes
+about 3.7 Newton iterations at each of its 23000 points, whatever the tolerance.
+
+That left the length of the record. Until run H each chain run made two transients of
+115 ns, one a tone, each with its own supply-ramp operating point (about 40 s at tt).
+Now one transient carries both tones: the image tone (8.61 GHz) from the start, ended
+after exactly 990 of its periods (114.98 ns) by an inverted copy of itself, and the wanted
+tone (17.21 GHz) from that instant. The image tone's IF is read as before, by a DFT over
+the whole IF period before the switch, because it rides on a 20 MHz product (the image
+tone's second harmonic on the LO's second harmonic) of 0.25 to 0.36 mV, which a shorter
+window cannot separate from a 1 mV tone. The wanted tone's IF, 70 to 120 mV, is fitted
+over half an IF period from 10 ns after the switch, with DC and the IF's second harmonic
+in the fit. The record is 175 ns with one operating point instead of 230 ns with two.
+Row S3 holds scratch runs of this deck on the decks of run H (tt, tt sample 4, slow
+samples 1 and 4, with a 230 ns record from which each window was read): the whole-period
+DFT of the wanted tone after the switch agreed with run H within 0.003 dB, and the
+half-period fit moved conversion gain and rejection by 0.055 dB or less (0.095 dB with
+5 ns of settling, 0.04 dB with 15 ns). Against the decks of run H, the fit alone on the
+first half period of the wanted run moved them by 0.04 dB or less over all 28 runs,
+while a half-period fit of the image tone moved the rejection of some samples by more
+than 1 dB, so it was refused. Run J gave the same figures as S3 in every digit, and
+the row's tt sample 1 and slow figures are from run J alone.
+
+### TIA settings
+
+The tia testbench measures each loop with Tian's two injections, so it used to solve
+four loop analyses and one transimpedance analysis, each on its own supply-ramp
+operating point (the ngspice-45 trap above makes each analysis start from a reset). The
+differential quantities are the odd part of the two halves and the common-mode ones the
+even part, so the differential and common-mode voltage injections now share one analysis
+and the two current injections another. On this bench the two halves differ only by the
+extracted core's wiring. Against four separate analyses the shared ones moved the
+differential phase margin by 0.028 deg at tt and 85 C and by 0.027 deg at tt and
+-20 C, and left the common-mode margin, both loop gains at 10 kHz and the
+transimpedance unchanged in every printed digit (scratch runs on the decks of run H).
+When a ramp step leaves the input pair's gpi unsound, the step that worked leads the
+next analysis, because the same ramp gives the same state: at tt and -20 C every 1 ns
+ramp gave gpi at 7.04 times ib/VT.
+
+| tt | DM margin | CM margin | Transimpedance | Run |
+|---|---|---|---|---|
+| 85 C, five analyses | 90.441 deg | 86.301 deg | 3554.35 ohm | H |
+| 85 C, three analyses | 90.413 deg | 86.301 deg | 3554.35 ohm | J |
+| -20 C, five analyses | 88.927 deg | 82.078 deg | 3536.52 ohm | H |
+| -20 C, three analyses | 88.900 deg | 82.078 deg | 3536.52 ohm | J |
 
 ## Layout
 
@@ -284,14 +325,14 @@ quad device and base feed is one sub-cell, placed twice as drawn and twice mirro
 the four LO lines are equal by construction, and both quad collector pairs run 40.40 um to
 their IF port. Every port and every net that a testbench probes is labelled in the top
 cell. The core measures 54.0 by 169.0 um (9128 um2) and its extracted wiring adds
-334.6 fF (run F). The image below is written by `make layout-png` (layout/plot.py).
+334.6 fF (runs F and J). The image below is written by `make layout-png` (layout/plot.py).
 
 ![mixer core layout](doc/mixer_core_layout.png)
 
 signoff/mixer_core.toml, of kind analog, checks DRC with the kit's KLayout deck, LVS,
 capacitance extraction, one row on the core alone (the LO quadrature at the quad bases,
 at most 5 degrees from 90, with the core fed from kit resistors; 0.78 degrees at worst in
-run F) and the planted layout
+runs F and J) and the planted layout
 fault (tests/faults/layout_if_riser.patch, one quad collector landing on the wrong IF
 port), which LVS catches. signoff/rx.toml simulates the extracted core in every
 testbench that holds it.
