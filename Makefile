@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain test pytest probes signoff tools deps layout layout-png crossings ramp-slow
+.PHONY: all chain test pytest probes signoff tools deps layout layout-png crossings ramp-slow sweeps datasheet-png iip3-check
 
 all: chain
 
@@ -17,7 +17,7 @@ tools:
 	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH; it draws the mixer core"; exit 1; }
 
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import numpy, scipy, skrf, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy scikit-rf pytest
 
 chain: tools deps
 	@mkdir -p build
@@ -100,3 +100,31 @@ ramp-slow: tools layout
 	signoff sim crossings/crossings.toml ramp_slow --corner slow,fast,slow_hot -j 3 \
 	  --out build/crossings/ramp_slow 2>&1 | tee build/crossings/ramp_slow.log
 	@! grep -ilE "^error|failed!|timestep too small" build/crossings/ramp_slow/spec/*/*/run.log
+
+# Datasheet curves at tt, outside CI
+
+MODEL_TT := build/model_tt/spec/model/tt
+
+# The model bench gives the sweeps their tt header and extracted cells. signoff sim also
+# exits 1 when a model figure misses its row, so its status is ignored and the files
+# are checked by the scripts instead.
+sweeps: tools deps
+	@test -s $(MODEL_TT)/header.spice -a -s $(MODEL_TT)/cells.spice -a -s build/model_tt/spice/.spiceinit \
+	  || { $(MAKE) layout && signoff sim signoff/rx.toml model --corner tt --out build/model_tt || true; }
+	$(PYTHON) tools/sweeps.py
+
+datasheet-png: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@test -s $(MODEL_TT)/model_conversion.log -a -s $(MODEL_TT)/model_lna_noise.txt \
+	  || { $(MAKE) tools layout && signoff sim signoff/rx.toml model --corner tt --out build/model_tt || true; }
+	$(PYTHON) tools/datasheet_plots.py
+
+# Two-tone IIP3 of the chain at tt, outside CI
+
+# The model bench leaves the tt header and the extracted cells. signoff sim exits 1 when a
+# model figure misses its row, so its status is ignored and tools/two_tone.py checks the files.
+iip3-check: tools deps
+	@test -s build/model_tt/spec/model/tt/header.spice -a -s build/model_tt/spec/model/tt/cells.spice \
+	  -a -s build/model_tt/spice/.spiceinit \
+	  || { $(MAKE) layout && signoff sim signoff/rx.toml model --corner tt --out build/model_tt || true; }
+	$(PYTHON) tools/two_tone.py

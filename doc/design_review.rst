@@ -7,7 +7,7 @@ in the terms of this design, with the fix and what now covers it. Cases
 R1 to R4 came from a second reading of the plan and were checked against
 the first transistor circuits. Cases RB1 to RB5 came from a review of the
 first whole receiver as built, each checked with a short run, and RB6 to RB8
-from the work that closed that review.
+from the work that closed that review. The model's findings went into RB5.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +161,13 @@ from the work that closed that review.
      - The IF clips from about -33 dBm available at tt, so IIP3 rests on the
        TIA's output swing.
      - moderate
-     - none yet: it belongs to the model
-     - the model's IIP3 against a two-tone run of the chain, not built yet
+     - The model showed otherwise: the conversion stage sets the IIP3, and
+       cutting the TIA's feedback resistor by 30% cost 3.2 dB of gain and
+       left the stage's input IP3 unchanged, so the compression is in the
+       mixer. No change; the model's IIP3 is -29.2 dBm at tt and -30.4 dBm
+       at slow, and the two-tone chain gives -31.0 dBm at tt (doc/notes,
+       'Input IP3 set in the mixer, not by the IF swing').
+     - model_iip3 (stretch) at every corner, and `make iip3-check`
    * - RB6
      - The README said that any supply ramp of 2 us or longer is safe, and
        only 1 and 2 us ramps had been simulated.

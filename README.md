@@ -28,7 +28,8 @@ extracted netlist. Only the I channel is built in this release.
 | coil | cells/coil.spice | L in series with R, Q of 15 at 17.2 GHz |
 | rx_ichannel | cells/rx_ichannel.spice | the top: one vcc pin a block, the off-core degeneration coil, estimated wire loads between the blocks |
 
-The design reasoning, block by block, is in the cell files. doc/design_review.rst keeps
+doc/datasheet.md is the datasheet for the engineer who integrates the block. The design
+reasoning, block by block, is in the cell files. doc/design_review.rst keeps
 the review of the plan and of the first circuits, and doc/notes/ holds each design
 failure met on the way, with its cause and fix.
 
@@ -75,9 +76,9 @@ The rows down to model_rx_nf are the specification's, the rest the project's own
 | hbt_vce_standby | at most 1.5 V | 1.4955 V | fast | 1.3346 to 1.4955 | met |
 | tia_dm_phase_margin | at least 45 deg | 87.335 deg | fast temp=-20 | 87.335 to 91.265 | met |
 | tia_cm_phase_margin | at least 45 deg | 67.518 deg | fast temp=-20 | 67.518 to 86.834 | met |
-| model_agreement | at most 1.5 dB | none |  |  | not measured |
-| model_iip3 | at least -30 dBm | none |  |  | not measured (stretch) |
-| model_rx_nf | at most 12 dB | none |  |  | not measured (stretch) |
+| model_agreement | at most 1.5 dB | 0.45 dB | tt | 0.04 to 0.45 | met (run M) |
+| model_iip3 | at least -30 dBm | -30.4 dBm | slow | -30.4 to -29.2 | missed at slow (stretch, run M) |
+| model_rx_nf | at most 12 dB | 4.74 dB | fast | 4.51 to 4.74 | met (stretch, run M) |
 | hbt_vce_active_cold | at most 1.5 V | 1.2909 V | fast temp=-20 | 1.2909 to 1.2909 | met |
 | lo_rejection_mismatch_corners | at least 25 dB | 33.974 dB | fast sample 4 | 33.974 to 63.879 | met |
 | mos_voltage_active | at most 1.65 V | 1.4777 V | fast | 1.1122 to 1.4777 | met |
@@ -151,7 +152,10 @@ drawn mixer core extracted. Each command was also given `--samples 0`, `-j 1` (r
 - X2: the tia and ramp_slow commands at commit 06743f9 or its parent 5a69353, which share
   every cell and the tia testbench, with the tia testbench checking the small-signal
   state of every operating point (doc/notes, 'Small-signal parameters after the
-  supply-ramp operating point'). X2s is one scratch copy, named in its row.
+  supply-ramp operating point').
+- X3: the tia commands with the tia testbench of commit 7e566a0, whose loops share their
+  injection analyses (section CPU time), and the cells of run J, each with `-j 2`, on
+  the working tree of the commit that brought the model.
 
 Each crossing that misses a row is on signoff/pending (the crossing_* rows, or the row
 itself where CI also misses it).
@@ -181,8 +185,9 @@ itself where CI also misses it).
 | 1, fast_low | tia | 1.32 V: 85 C: DM phase margin 90.0 deg, CM phase margin 78.5 deg, transimpedance 3.24 kohm. -20 C: no figures, every ramp step left the small-signal state unsound (gpi 7 to 22 times ib/VT) | no figures at -20 C (pending, crossing_tia_small_signal) | X2 | `signoff sim crossings/crossings.toml tia --corner fast_low --at vdig=1.32` |
 | 2, ff_wcs_hot and ff_wcs_cold | tia | 1.08 V: -20 C: DM 90.6 deg, CM 99.7 deg, 3.80 kohm. 85 C: 89.9 deg, 80.7 deg, 3.91 kohm. 1.32 V: -20 C: 89.1 deg, 83.1 deg, 3.86 kohm. 85 C: 90.1 deg, 82.9 deg, 3.90 kohm | all met | X2 | `signoff sim crossings/crossings.toml tia --corner ff_wcs_hot --at vdig=1.08` and `--at vdig=1.32` |
 | 3, slow at vdig 1.32 V | tia | -20 C: DM 90.8 deg, CM 98.8 deg, 3.80 kohm. 85 C: 92.3 deg, 96.6 deg, 3.82 kohm | all met | X2 | `signoff sim crossings/crossings.toml tia --corner slow --at vdig=1.32` |
-| 3, tt at vdig 1.08 V, 85 C | tia | DM 89.8 deg, CM 80.3 deg, 3.58 kohm, after the 1 ns ramp had left the unsound state | all met | X2s | a scratch copy of the deck that X1's `signoff sim crossings/crossings.toml tia --corner tt --at vdig=1.08,1.32` wrote, with this release's control section |
-| 3, tt at both vdig; 2, ss_bcs_cold and ss_bcs_hot; 3, fast at vdig 1.08 V | tia | not run with the testbench that checks the small-signal state; X1's figures for them rest on unchecked operating points and are not given | not judged (pending, crossing_tia_unrun) | | `signoff sim crossings/crossings.toml tia --corner tt --at vdig=1.08,1.32`, `--corner ss_bcs_hot --at vdig=1.08,1.32`, `--corner fast --at vdig=1.08` |
+| 3, tt at both vdig | tia | 1.08 V: -20 C: DM 88.4 deg, CM 76.7 deg, 3.55 kohm. 85 C: 89.8 deg, 80.3 deg, 3.58 kohm. 1.32 V: -20 C: 88.7 deg, 80.5 deg, 3.54 kohm. 85 C: 89.7 deg, 79.4 deg, 3.58 kohm | all met | X3 | `signoff sim crossings/crossings.toml tia --corner tt --at vdig=1.08` and `--at vdig=1.32` |
+| 2, ss_bcs_cold and ss_bcs_hot | tia | 1.08 V: -20 C: DM 88.5 deg, CM 77.3 deg, 3.22 kohm. 85 C: 90.4 deg, 79.0 deg, 3.23 kohm. 1.32 V: -20 C: 88.1 deg, 73.1 deg, 3.23 kohm. 85 C: 92.2 deg, 96.6 deg, 3.17 kohm | all met | X3 | `signoff sim crossings/crossings.toml tia --corner ss_bcs_hot --at vdig=1.08` and `--at vdig=1.32` |
+| 3, fast at vdig 1.08 V | tia | -20 C: DM 87.4 deg, CM 67.9 deg, 3.25 kohm. 85 C: 88.9 deg, 76.8 deg, 3.26 kohm | all met | X3 | `signoff sim crossings/crossings.toml tia --corner fast --at vdig=1.08` |
 | 1, fast_low | lna | NF 1.71 to 2.38 dB, S11 -17.5 to -14.6 dB, gain 21.9 to 22.4 dB over -20 and 85 C at both vdig | all met | X0 | `signoff sim crossings/crossings.toml lna --corner fast_low --at vdig=1.08,1.32` |
 | 1, fast_low | core | phase error 0.054 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner fast_low --at vdig=1.08,1.32` |
 | 2, ss_bcs_cold | core | phase error 0.051 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ss_bcs_cold --at vdig=1.08,1.32` |
@@ -220,6 +225,7 @@ hold at every crossing in run X2.
 | lna | 45 s a run | user time of `signoff sim signoff/rx.toml lna --corner tt` (-20 and 85 C, 90 s together) at commit 5a69353 | 6 |
 | power | about 21 s a run | user time of `signoff sim signoff/rx.toml power` (4 runs, 85 s) at commit 53ea0e8 | 4, and 3 for the planted fault |
 | sequence | about 20 s a run | user time of `signoff sim signoff/rx.toml sequence` (3 runs, 61 s) at commit 53ea0e8 | 3 |
+| model | 350 to 480 s a corner: LNA 30 to 50 s, conversion stage 200 to 290 s, the chain's wanted tone 110 to 130 s | wall time of `signoff sim signoff/rx.toml model --corner tt` and `--corner fast` (run M) with up to eight other simulations running | 3 |
 | tia | about 150 s a run, more when a ramp must be repeated | user time of a scratch copy of the tt, 85 C deck with the loops sharing their analyses (152 s, against 287 s with four loop analyses); in run J the tia runs took 133 to 247 s of wall time | 6 |
 
 Run J, `bash .ci/run` in a fresh clone of commit 7e566a0 with nothing else running, took
@@ -313,6 +319,63 @@ ramp gave gpi at 7.04 times ib/VT.
 | -20 C, five analyses | 88.927 deg | 82.078 deg | 3536.52 ohm | H |
 | -20 C, three analyses | 88.900 deg | 82.078 deg | 3536.52 ohm | J |
 
+## Model
+
+model/receiver.py cascades the receiver from two stages. The LNA is a two-port: its
+Z-parameters at 50 ohm come from two ac runs of benches/model_lna.sp (a source at the
+input with the output open, and a current into the output with the input on 50 ohm),
+converted to S-parameters with scikit-rf, and its noise figure from .noise against a
+noiseless 50 ohm source. The conversion stage (mixer core and TIA, benches/model_conversion.sp)
+is driven at the mixer's input from 50 ohm with the LO on. Its gain is the IF over the
+voltage at that input, its input impedance (the LNA's load) is that voltage over the
+current into it, and its third-order coefficient comes from its compression between
+4.6 and 18 mV at the input. Its noise is an estimate from .noise with the LO held off,
+the balanced state of the quad, because ngspice has no periodic noise analysis and the
+LO reaches the quad through capacitors. Then
+
+- conversion gain is the LNA's voltage gain into the stage's impedance, S21 (1 + GL) /
+  (1 - S22 GL) from a 50 ohm source, times the stage's gain;
+- receiver noise figure is Friis's, with the LNA's available gain and the stage's double
+  sideband noise factor against 50 ohm;
+- IIP3 is the cascade of the two stages' input IP3, the stage's referred through the
+  LNA's voltage gain.
+
+The model testbench (`python3 -m model.bench`, the command bench model in
+signoff/rx.toml) runs the two block decks and benches/model_chain.sp, the chain's wanted
+tone alone, through the corner's header and netlist, so every parameter comes from the
+same corner and the extracted core, and it fails when a deck or a figure fails. It
+prints cg_error_db against that chain run, iip3_dbm and nf_db, with the stage figures
+beside them. Its CPU time is about 6 to 8 minutes a corner, most of it in the conversion
+stage's transient (section CPU time).
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| conversion gain, model | 40.02 dB | 39.05 dB | 41.16 dB | M |
+| conversion gain, chain's wanted tone | 40.47 dB | 39.00 dB | 41.10 dB | M |
+| model_agreement (at most 1.5 dB) | 0.45 dB | 0.04 dB | 0.06 dB | M |
+| LNA voltage gain into the stage, model / chain | 20.72 / 21.20 dB | 20.30 / 20.25 dB | 21.96 / 21.93 dB | M |
+| stage gain | 19.30 dB | 18.75 dB | 19.21 dB | M |
+| LNA noise figure, 50 ohm two-port | 2.47 dB | 2.59 dB | 2.34 dB | M |
+| model_rx_nf, estimate (at most 12 dB, stretch) | 4.57 dB | 4.51 dB | 4.74 dB | M |
+| model_iip3 (at least -30 dBm, stretch) | -29.2 dBm | -30.4 dBm | -29.6 dBm | M |
+
+Run M is `signoff sim signoff/rx.toml model --corner tt` (and slow and fast) on the
+commit that brought the model. The model's IIP3 misses its goal at slow, and a two-tone
+run of the chain at tt (`make iip3-check`, doc/two_tone_tt.txt) gives -31.0 dBm against
+the model's -29.2 dBm, so the model reads 1.8 dB high there. Both lie within the
+conversion stage, where the compression sits in the mixer and not in the IF swing
+(doc/notes, 'Input IP3 set in the mixer, not by the IF swing'). The planted LNA fault
+(tests/faults/lna_degeneration.patch, the degeneration coil entered as 1.1 instead of
+0.11 nH) moves the model at tt from 40.02 to 27.21 dB of conversion gain, its S11 from
+-31.7 to -2.5 dB and its noise figure from 4.6 to 11.6 dB, while the model still agrees
+with the chain's 27.50 dB within 0.3 dB; in CI the fault is caught by input_match, which
+the LNA testbench reads at -2.4 dB (scratch runs at tt with the patch applied).
+
+The model's tests (tests/test_model.py) check Friis and the IIP3 cascade in both orders,
+the IIP3 of a known cubic through the bench's own phasor, the two-port of a shunt resistor
+and the Z-parameters recovered from the two runs of a known network, and that a missing,
+garbled or failed simulation fails.
+
 ## Layout
 
 mixer_core is drawn by layout/mixer_core.py from the kit's PCells and written to
@@ -361,8 +424,13 @@ ngspice, klayout and signoff on PATH. A missing one stops it with an error.
 | `make layout-png` | doc/mixer_core_layout.png from the layout |
 | `make crossings` | every testbench at the crossings of the ranges (crossings/), outside CI, about 3 CPU hours |
 | `make ramp-slow` | the 200 us supply ramp at slow, fast and ss at 85 C, outside CI |
+| `make sweeps` | the chain at tt over RF frequency, input power and LO power, outside CI (about 50 CPU minutes), into doc/sweeps_tt.csv |
+| `make datasheet-png` | the datasheet's curves (doc/datasheet_*.png) from the sweeps and the model at tt |
+| `make iip3-check` | the two-tone IIP3 of the chain at tt, outside CI, into doc/two_tone_tt.txt |
 
-`.ci/run` installs the Python packages it uses (numpy, pytest) and calls `make test`.
+`.ci/run` installs the Python packages it uses (numpy, scipy, scikit-rf, pytest) and calls
+`make test`. The datasheet's plots also need matplotlib, which `make datasheet-png`
+installs.
 `python3 tools/probes.py` rewrites the device-voltage probes of the power, chain,
 sequence and slow-ramp testbenches after a cell changes, and `make test` fails when they
 are stale. `python3 tools/nodeset.py` writes benches/rx_nodeset.inc, the receiver's
