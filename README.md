@@ -51,9 +51,11 @@ fast corner and 85 C (doc/notes, 'TIA common-mode loop through the hold').
 
 ## Results
 
-Every figure below is from run J, the CI run (`bash .ci/run`, which calls
+Every figure below is from run K, the CI run (`bash .ci/run`, which calls
 `signoff run signoff/mixer_core.toml` and `signoff run signoff/rx.toml`) in a fresh clone
-of commit 7e566a0 on 2026-12-21, on this 8-core machine with nothing else running. All
+of commit 0fcef12 on 2026-12-21, on this 8-core machine with nothing else running. Run J,
+the CI run of commit 7e566a0 (the same cells and testbenches, without the model), gave
+the same figure in every row that both ran. All
 blocks are simulated from their SPICE netlists, with the drawn mixer core extracted
 (capacitance only) in every testbench that holds it; signoff's status words "on the
 schematic" refer to the blocks that are not drawn. Worst is the worst value over the
@@ -76,9 +78,9 @@ The rows down to model_rx_nf are the specification's, the rest the project's own
 | hbt_vce_standby | at most 1.5 V | 1.4955 V | fast | 1.3346 to 1.4955 | met |
 | tia_dm_phase_margin | at least 45 deg | 87.335 deg | fast temp=-20 | 87.335 to 91.265 | met |
 | tia_cm_phase_margin | at least 45 deg | 67.518 deg | fast temp=-20 | 67.518 to 86.834 | met |
-| model_agreement | at most 1.5 dB | 0.45 dB | tt | 0.04 to 0.45 | met (run M) |
-| model_iip3 | at least -30 dBm | -30.4 dBm | slow | -30.4 to -29.2 | missed at slow (stretch, run M) |
-| model_rx_nf | at most 12 dB | 4.74 dB | fast | 4.51 to 4.74 | met (stretch, run M) |
+| model_agreement | at most 1.5 dB | 0.45043 dB | tt | 0.044096 to 0.45043 | met |
+| model_iip3 | at least -30 dBm | -30.414 dBm | slow | -30.414 to -29.179 | missed at slow (stretch, gates nothing) |
+| model_rx_nf | at most 12 dB | 4.7404 dB | fast | 4.5122 to 4.7404 | met (stretch) |
 | hbt_vce_active_cold | at most 1.5 V | 1.2909 V | fast temp=-20 | 1.2909 to 1.2909 | met |
 | lo_rejection_mismatch_corners | at least 25 dB | 33.974 dB | fast sample 4 | 33.974 to 63.879 | met |
 | mos_voltage_active | at most 1.65 V | 1.4777 V | fast | 1.1122 to 1.4777 | met |
@@ -94,19 +96,21 @@ The rows down to model_rx_nf are the specification's, the rest the project's own
 
 Over the eight fixed-seed mismatch samples, conversion gain was 38.91 to 41.06 dB at tt,
 37.15 to 39.77 dB at slow and 39.69 to 41.67 dB at fast, and the rejection 38.4 to 55.1 dB
-at tt, 37.5 to 63.9 dB at slow and 34.0 to 51.8 dB at fast (run J). The
+at tt, 37.5 to 63.9 dB at slow and 34.0 to 51.8 dB at fast (runs J and K). The
 nominal rejection at every corner, 86 to 90 dB, is the floor of a symmetric netlist and
 shows nothing about the trap or the high-pass; the mismatch rows are the ones that can
 fail. The IF output's differential DC offset, taken over the image tone's IF period, was
 -1.89 mV at tt, -7.34 mV at slow and +4.38 mV at fast without mismatch, and over the
 samples -19.5 to +12.9 mV at tt, -17.7 to -5.3 mV at slow and -25.8 to +29.3 mV at fast
-(run J, chain.if_offset_mv). Power was 19.80 mW at tt, the corner its limit applies to,
+(runs J and K, chain.if_offset_mv). Power was 19.80 mW at tt, the corner its limit applies to,
 13.96 mW at slow and 28.78 mW at fast. The planted start-up fault
 (tests/faults/startup_off.patch, the start-up device's gate tied to ground) was caught by
-bias_startup in run J: at two of the three corners the power testbench saw a dead core
-and printed no start-up ratio. The planted layout fault (tests/faults/layout_if_riser.patch)
-was caught by LVS in the mixer_core sign-off of the same run, which ended in SIGNOFF PASS;
-the receiver's ended in SIGNOFF OPEN, every failed row being on signoff/pending.
+bias_startup in run K: at two of the three corners the power testbench saw a dead core
+and printed no start-up ratio. The planted LNA fault (tests/faults/lna_degeneration.patch,
+section Model) was caught by input_match in the same run. The planted layout fault
+(tests/faults/layout_if_riser.patch) was caught by LVS in the mixer_core sign-off of run K,
+which ended in SIGNOFF PASS; the receiver's ended in SIGNOFF OPEN, every failed row being
+on signoff/pending.
 
 The chain, lna and tia testbenches fall back on a supply-ramp transient (ngspice's optran)
 where Newton and the stepping fail, which signoff notes. Every chain run checks that the
@@ -225,15 +229,19 @@ hold at every crossing in run X2.
 | lna | 45 s a run | user time of `signoff sim signoff/rx.toml lna --corner tt` (-20 and 85 C, 90 s together) at commit 5a69353 | 6 |
 | power | about 21 s a run | user time of `signoff sim signoff/rx.toml power` (4 runs, 85 s) at commit 53ea0e8 | 4, and 3 for the planted fault |
 | sequence | about 20 s a run | user time of `signoff sim signoff/rx.toml sequence` (3 runs, 61 s) at commit 53ea0e8 | 3 |
-| model | 350 to 480 s a corner: LNA 30 to 50 s, conversion stage 200 to 290 s, the chain's wanted tone 110 to 130 s | wall time of `signoff sim signoff/rx.toml model --corner tt` and `--corner fast` (run M) with up to eight other simulations running | 3 |
+| model | 430 to 750 s a corner: LNA 33 to 78 s, conversion stage 266 to 441 s, the chain's wanted tone 135 to 234 s | wall time of the model runs in run K (tt 624 s, slow 753 s, fast 434 s) with eight simulations running | 3 |
 | tia | about 150 s a run, more when a ramp must be repeated | user time of a scratch copy of the tt, 85 C deck with the loops sharing their analyses (152 s, against 287 s with four loop analyses); in run J the tia runs took 133 to 247 s of wall time | 6 |
 
-Run J, `bash .ci/run` in a fresh clone of commit 7e566a0 with nothing else running, took
-24 min 5 s of wall time and 173 min 10 s of user CPU time and ended green, so CI holds
-the 30-minute budget. Before it, run H (commit 0f371f3) took 42 min 54 s and 277 min
-32 s. The chain's 28 runs took 8957 s of wall time together in run J against about
-13900 s in run H, and the tia runs 1087 s against 2372 s. The two changes are described
-below.
+Run K, `bash .ci/run` in a fresh clone of commit 0fcef12 with nothing else running, took
+34 min 39 s of wall time and 240 min 50 s of user CPU time and ended green, so CI misses
+the 30-minute budget again, and ci_budget is back on signoff/pending. The model added
+1813 s of run time (its three corners took 624, 753 and 434 s), but the chain's 28 runs
+also took 10873 s together against 8957 s in run J with the same decks, and the short
+sequence runs 28 to 30 s against 18 to 20 s, so the same work ran slower than in run J. Run J, the CI run of commit 7e566a0 (before the model), took 24 min
+5 s and 173 min 10 s, and run H (commit 0f371f3) 42 min 54 s and 277 min 32 s. The chain
+took 8957 s in run J against about 13900 s in run H, and the tia runs 1087 s against
+2372 s; the two changes that did it are described below. Had the chain run as fast as
+in run J, run K would still have taken about 30 minutes.
 
 ### Chain settings
 
@@ -345,31 +353,32 @@ signoff/rx.toml) runs the two block decks and benches/model_chain.sp, the chain'
 tone alone, through the corner's header and netlist, so every parameter comes from the
 same corner and the extracted core, and it fails when a deck or a figure fails. It
 prints cg_error_db against that chain run, iip3_dbm and nf_db, with the stage figures
-beside them. Its CPU time is about 6 to 8 minutes a corner, most of it in the conversion
-stage's transient (section CPU time).
+beside them. A corner took 7 to 13 minutes in run K, most of it in the conversion stage's
+transient (section CPU time).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| conversion gain, model | 40.02 dB | 39.05 dB | 41.16 dB | M |
-| conversion gain, chain's wanted tone | 40.47 dB | 39.00 dB | 41.10 dB | M |
-| model_agreement (at most 1.5 dB) | 0.45 dB | 0.04 dB | 0.06 dB | M |
-| LNA voltage gain into the stage, model / chain | 20.72 / 21.20 dB | 20.30 / 20.25 dB | 21.96 / 21.93 dB | M |
-| stage gain | 19.30 dB | 18.75 dB | 19.21 dB | M |
-| LNA noise figure, 50 ohm two-port | 2.47 dB | 2.59 dB | 2.34 dB | M |
-| model_rx_nf, estimate (at most 12 dB, stretch) | 4.57 dB | 4.51 dB | 4.74 dB | M |
-| model_iip3 (at least -30 dBm, stretch) | -29.2 dBm | -30.4 dBm | -29.6 dBm | M |
+| conversion gain, model | 40.02 dB | 39.05 dB | 41.16 dB | K |
+| conversion gain, chain's wanted tone | 40.47 dB | 39.00 dB | 41.10 dB | K |
+| model_agreement (at most 1.5 dB) | 0.45 dB | 0.04 dB | 0.06 dB | K |
+| LNA voltage gain into the stage, model / chain | 20.72 / 21.20 dB | 20.30 / 20.25 dB | 21.96 / 21.93 dB | K |
+| stage gain | 19.30 dB | 18.75 dB | 19.21 dB | K |
+| LNA noise figure, 50 ohm two-port | 2.47 dB | 2.59 dB | 2.34 dB | K |
+| model_rx_nf, estimate (at most 12 dB, stretch) | 4.57 dB | 4.51 dB | 4.74 dB | K |
+| model_iip3 (at least -30 dBm, stretch) | -29.2 dBm | -30.4 dBm | -29.6 dBm | K |
 
-Run M is `signoff sim signoff/rx.toml model --corner tt` (and slow and fast) on the
-commit that brought the model. The model's IIP3 misses its goal at slow, and a two-tone
-run of the chain at tt (`make iip3-check`, doc/two_tone_tt.txt) gives -31.0 dBm against
-the model's -29.2 dBm, so the model reads 1.8 dB high there. Both lie within the
-conversion stage, where the compression sits in the mixer and not in the IF swing
-(doc/notes, 'Input IP3 set in the mixer, not by the IF swing'). The planted LNA fault
+Run K is the CI run of commit 0fcef12 (section Results), and `signoff sim signoff/rx.toml
+model` at each corner on the same files gave the same figures. The model's IIP3 misses its
+goal at slow, and a two-tone run of the chain at tt (`make iip3-check`,
+doc/two_tone_tt.txt) gives -31.0 dBm against the model's -29.2 dBm, so the model reads
+1.8 dB high there. The conversion stage sets the IIP3, and its compression sits in the
+mixer, not in the IF swing (doc/notes, 'Input IP3 set in the mixer, not by the IF
+swing'). The planted LNA fault
 (tests/faults/lna_degeneration.patch, the degeneration coil entered as 1.1 instead of
 0.11 nH) moves the model at tt from 40.02 to 27.21 dB of conversion gain, its S11 from
 -31.7 to -2.5 dB and its noise figure from 4.6 to 11.6 dB, while the model still agrees
-with the chain's 27.50 dB within 0.3 dB; in CI the fault is caught by input_match, which
-the LNA testbench reads at -2.4 dB (scratch runs at tt with the patch applied).
+with the chain's 27.50 dB within 0.3 dB (scratch runs at tt with the patch applied). In
+CI the fault is caught by input_match (run K); the LNA testbench reads -2.4 dB at tt.
 
 The model's tests (tests/test_model.py) check Friis and the IIP3 cascade in both orders,
 the IIP3 of a known cubic through the bench's own phasor, the two-port of a shunt resistor
@@ -388,14 +397,14 @@ quad device and base feed is one sub-cell, placed twice as drawn and twice mirro
 the four LO lines are equal by construction, and both quad collector pairs run 40.40 um to
 their IF port. Every port and every net that a testbench probes is labelled in the top
 cell. The core measures 54.0 by 169.0 um (9128 um2) and its extracted wiring adds
-334.6 fF (runs F and J). The image below is written by `make layout-png` (layout/plot.py).
+334.6 fF (runs F, J and K). The image below is written by `make layout-png` (layout/plot.py).
 
 ![mixer core layout](doc/mixer_core_layout.png)
 
 signoff/mixer_core.toml, of kind analog, checks DRC with the kit's KLayout deck, LVS,
 capacitance extraction, one row on the core alone (the LO quadrature at the quad bases,
 at most 5 degrees from 90, with the core fed from kit resistors; 0.78 degrees at worst in
-runs F and J) and the planted layout
+runs F, J and K) and the planted layout
 fault (tests/faults/layout_if_riser.patch, one quad collector landing on the wrong IF
 port), which LVS catches. signoff/rx.toml simulates the extracted core in every
 testbench that holds it.

@@ -57,38 +57,37 @@ HBTs, 1.71 V, -20 C, vdig 1.08 V) and fast (ff with best-case parts, 1.89 V, 85 
 worst column is the worst over tt, slow and fast and, where stated, over the eight
 fixed-seed mismatch samples at each. The source of each figure is the whole I chain on
 transistors with the drawn mixer core extracted (chain), a block testbench on transistors
-(block), or the Python model (model). Run J is the CI run of commit 7e566a0, and run M the
-model testbench's runs (`signoff sim signoff/rx.toml model --corner tt`, slow and fast) on
-the commit that brought the model.
+(block), or the Python model (model). Run K is the CI run of commit 0fcef12, and run J the
+CI run of commit 7e566a0, which gave the same figures for every row that both ran.
 
 | Parameter | Typical | Worst | Limit | Source, run |
 |---|---|---|---|---|
-| Conversion gain | 40.42 dB | 38.97 dB (slow), 37.15 dB (slow sample) | at least 30 dB | chain, J |
-| Conversion gain from the model | 40.02 dB | 39.05 dB (slow) | agrees within 1.5 dB | model, M |
-| Model against chain | 0.45 dB | 0.45 dB (tt) | at most 1.5 dB | model, M |
-| Rejection of LO plus 10 MHz (8.61 GHz) | 89.5 dB, 38.4 dB over the samples | 34.0 dB (fast sample 4) | at least 25 dB | chain, J |
-| S11, 17.1 to 17.3 GHz | -28.6 dB (85 C) | -14.1 dB (slow, 85 C) | at most -8 dB | block (LNA loaded by the mixer), J |
-| LNA noise figure at 17.2 GHz | 2.10 dB (-20 C), 2.87 dB (85 C) | 3.55 dB (slow, 85 C) | at most 5.5 dB | block, .noise, J |
-| Receiver noise figure, DSB | 4.57 dB | 4.74 dB (fast) | at most 12 dB (goal) | model, estimate from .noise, M |
-| Input IP3 | -29.2 dBm | -30.4 dBm (slow) | at least -30 dBm (goal) | model, M |
-| Input IP3, two tones | -31.0 dBm | not run | | chain, `make iip3-check` |
-| Input 1 dB compression | about -40 dBm | | | chain sweep, `make sweeps` |
-| Supply power | 19.80 mW | 28.78 mW (fast) | at most 24 mW at tt | chain, J |
+| Conversion gain | 40.42 dB | 38.97 dB (slow), 37.15 dB (slow sample) | at least 30 dB | chain, J and K |
+| Conversion gain from the model | 40.02 dB | 39.05 dB (slow) | agrees within 1.5 dB | model, K |
+| Model against chain | 0.45 dB | 0.45 dB (tt) | at most 1.5 dB | model, K |
+| Rejection of LO plus 10 MHz (8.61 GHz) | 89.5 dB, 38.4 dB over the samples | 34.0 dB (fast sample 4) | at least 25 dB | chain, J and K |
+| S11, 17.1 to 17.3 GHz | -28.6 dB (85 C) | -14.1 dB (slow, 85 C) | at most -8 dB | block (LNA loaded by the mixer), J and K |
+| LNA noise figure at 17.2 GHz | 2.10 dB (-20 C), 2.87 dB (85 C) | 3.55 dB (slow, 85 C) | at most 5.5 dB | block, .noise, J and K |
+| Receiver noise figure, DSB | 4.57 dB | 4.74 dB (fast) | at most 12 dB (goal) | model, estimate from .noise, K |
+| Input IP3 | -29.2 dBm | -30.4 dBm (slow) | at least -30 dBm (goal) | model, K |
+| Input IP3, two tones | -31.0 dBm | not run | | chain, `make iip3-check` (doc/two_tone_tt.txt) |
+| Input 1 dB compression | about -40 dBm | not run | | chain, `make sweeps` (doc/sweeps_tt.csv) |
+| Supply power | 19.80 mW | 28.78 mW (fast) | at most 24 mW at tt | chain, J and K |
 | Energy per bit at 10 Mbit/s | 1.98 nJ | 2.88 nJ (fast) | | from the power |
-| Standby current, all pins | 0.17 uA | 0.45 uA (fast) | at most 1 uA | block (power testbench), J |
-| Bias settling after pd falls, to 2% | 0.37 us | 0.60 us (slow) | at most 1 us | block, J |
-| IF DC offset, differential | -1.9 mV | -25.8 to +29.3 mV (fast samples) | | chain, J |
-| TIA phase margin, differential loop | 88.9 deg (-20 C) | 87.3 deg (fast, -20 C) | at least 45 deg | block, J |
-| TIA phase margin, common-mode loop | 82.1 deg (-20 C) | 67.5 deg (fast, -20 C) | at least 45 deg | block, J |
-| LO amplitude at the quad bases | 0.146 V | 0.143 V (fast) | at least 0.12 V | chain, J |
-| Largest HBT collector to emitter voltage, active | 1.32 V | 1.35 V (slow) | at most 1.5 V | chain, J |
+| Standby current, all pins | 0.17 uA | 0.45 uA (fast) | at most 1 uA | block (power testbench), J and K |
+| Bias settling after pd falls, to 2% | 0.37 us | 0.60 us (slow) | at most 1 us | block, J and K |
+| IF DC offset, differential | -1.9 mV | -25.8 to +29.3 mV (fast samples) | | chain, J and K |
+| TIA phase margin, differential loop | 88.9 deg (-20 C) | 87.3 deg (fast, -20 C) | at least 45 deg | block, J and K |
+| TIA phase margin, common-mode loop | 82.1 deg (-20 C) | 67.5 deg (fast, -20 C) | at least 45 deg | block, J and K |
+| LO amplitude at the quad bases | 0.146 V | 0.143 V (fast) | at least 0.12 V | chain, J and K |
+| Largest HBT collector to emitter voltage, active | 1.32 V | 1.35 V (slow) | at most 1.5 V | chain, J and K |
 
 The receiver noise figure is an estimate. ngspice has no periodic noise analysis, so
 the conversion stage's IF noise is taken from .noise with the LO held still. The LO
 reaches the quad through capacitors, so the only still state that the pins can set is the
-balanced one, with the four quad devices sharing the current; the figure is the LNA's
-noise factor plus that stage's, divided by the LNA's available gain (Friis), with the
-source's noise counted in both sidebands.
+balanced one, with the four quad devices sharing the current. The stage's noise factor
+counts the source's noise in both sidebands, and the receiver's follows by Friis from
+the LNA's noise factor and available gain.
 
 The IF DC offset over the mismatch samples was -19.5 to +12.9 mV at tt, -17.7 to -5.3 mV at
 slow and -25.8 to +29.3 mV at fast (run J). A following stage should be AC coupled or
