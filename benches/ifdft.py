@@ -46,7 +46,7 @@ def read_wrdata(path):
             if number == 1 and not _is_number(fields[0]):
                 continue
             try:
-                rows.append([float(field) for field in fields[:2]])
+                rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: not a number: {line.strip()!r}")
             if len(rows[-1]) != 2 or not all(math.isfinite(x) for x in rows[-1]):

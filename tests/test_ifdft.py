@@ -102,3 +102,10 @@ def test_short_record_fails():
     time, value = ifdft.read_wrdata(CASES / "ifdft_short.txt")
     with pytest.raises(ifdft.MeasurementError, match="shorter"):
         ifdft.bin_amplitude(time, value, 10e6)
+
+
+def test_record_with_more_columns_fails(tmp_path):
+    record = tmp_path / "if_out.txt"
+    record.write_text("time v(xdut.rf) ifout\n0.0 1.7 0.1\n1e-12 1.8 0.2\n2e-12 1.7 0.1\n")
+    with pytest.raises(ifdft.MeasurementError, match="expected time and value"):
+        ifdft.read_wrdata(record)
