@@ -90,7 +90,7 @@ counts the source's noise in both sidebands, and the receiver's follows by Friis
 the LNA's noise factor and available gain.
 
 The IF DC offset over the mismatch samples was -19.5 to +12.9 mV at tt, -17.7 to -5.3 mV at
-slow and -25.8 to +29.3 mV at fast (run J). A following stage should be AC coupled or
+slow and -25.8 to +29.3 mV at fast (runs J and K). A following stage should be AC coupled or
 tolerate 30 mV.
 
 ## Curves
@@ -128,14 +128,14 @@ in both), so the compression is in the mixer and not in the IF swing, and tradin
 TIA's gain would buy no linearity. The two-tone check (`make iip3-check`, tones at 17.23
 and 17.25 GHz, product at 10 MHz, doc/two_tone_tt.txt) gives -31.0 dBm at tt with the
 product rising at 2.95 dB/dB between -55 and -50 dBm a tone, so the model reads 1.8 dB
-high. At -40 dBm a tone the chain is already about 2.6 dB compressed and the product's
-slope falls to 1.4 dB/dB.
+high. Two-tone levels of -40 dBm a tone and above are already in compression.
 
 ## Standby and enable
 
 With pd high every bias current stops and every transistor stack rests on the hold, a
 four-diode ladder at three quarters of vcc, which keeps every HBT under 1.5 V from
-collector to emitter at 1.89 V. The block draws 0.17 uA at tt and 0.45 uA at fast. When
+collector to emitter at the three corners (1.4955 V at fast). At ff with worst-case
+passives and 1.89 V one HBT reaches 1.51 to 1.52 V, which stands open in the sign-off. The block draws 0.17 uA at tt and 0.45 uA at fast. When
 pd falls the bias cell starts itself, and every supply pin's current is within 2% of its
 final value 0.37 us later at tt and 0.60 us at slow. The LO must be off in standby. vdig
 only feeds the pd input stage and the hold switches; with vcc at 0 V it draws under
