@@ -241,7 +241,10 @@ sequence runs 28 to 30 s against 18 to 20 s, so the same work ran slower than in
 5 s and 173 min 10 s, and run H (commit 0f371f3) 42 min 54 s and 277 min 32 s. The chain
 took 8957 s in run J against about 13900 s in run H, and the tia runs 1087 s against
 2372 s; the two changes that did it are described below. Had the chain run as fast as
-in run J, run K would still have taken about 30 minutes.
+in run J, run K would still have taken about 30 minutes. Run L, the CI run of commit
+2961622 (run K's files with a stricter record reader in benches/ifdft.py), took 32 min 41 s
+and 225 min 49 s of user CPU time, ended green with the same last lines, and gave the same
+figures.
 
 ### Chain settings
 
