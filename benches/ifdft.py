@@ -33,10 +33,11 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path):
-    """Time and value columns of an ngspice wrdata file with one scale."""
+def read_wrdata(path, values=1):
+    """The scale and value columns of an ngspice wrdata file with one scale, the scale increasing."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
+    expected = "time and value" if values == 1 else f"{values + 1} numbers"
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -49,15 +50,14 @@ def read_wrdata(path):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(rows[-1]) != 2 or not all(math.isfinite(x) for x in rows[-1]):
-                raise MeasurementError(f"{path}:{number}: expected time and value")
+            if len(rows[-1]) != values + 1 or not all(math.isfinite(x) for x in rows[-1]):
+                raise MeasurementError(f"{path}:{number}: expected {expected}")
     if len(rows) < 3:
         raise MeasurementError(f"{path}: fewer than three samples")
-    data = np.array(rows)
-    time, value = data[:, 0], data[:, 1]
-    if np.any(np.diff(time) <= 0):
+    data = np.array(rows).T
+    if np.any(np.diff(data[0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
-    return time, value
+    return tuple(data)
 
 
 def read_windows(path):
@@ -106,17 +106,22 @@ def _window(time, value, start, stop):
     return t, v
 
 
-def bin_amplitude(time, value, frequency, stop=None, periods=1):
-    """Peak amplitude of the tone at frequency over whole periods ending at stop (default: the record's end)."""
+def phasor(time, value, frequency, stop=None, periods=1):
+    """Complex amplitude of the tone at frequency over whole periods ending at stop (default: the record's end)."""
     span = periods / frequency
     stop = time[-1] if stop is None else stop
     start = stop - span
     if start < time[0] - 1e-15:
         raise MeasurementError(f"record from {time[0]:.3g} s is shorter than {span:.3g} s before {stop:.3g} s")
     t, v = _window(time, value, start, stop)
-    phasor = np.exp(-2j * np.pi * frequency * t)
-    integral = np.trapezoid(v * phasor, t) if hasattr(np, "trapezoid") else np.trapz(v * phasor, t)
-    return 2 * abs(integral) / span
+    rotation = np.exp(-2j * np.pi * frequency * t)
+    integral = np.trapezoid(v * rotation, t) if hasattr(np, "trapezoid") else np.trapz(v * rotation, t)
+    return 2 * integral / span
+
+
+def bin_amplitude(time, value, frequency, stop=None, periods=1):
+    """Peak amplitude of the tone at frequency over whole periods ending at stop (default: the record's end)."""
+    return abs(phasor(time, value, frequency, stop, periods))
 
 
 def fit_amplitude(time, value, frequency, start, stop, harmonics=2):

@@ -13,6 +13,7 @@ import sys
 import numpy as np
 
 from benches import ifdft
+from benches.ifdft import phasor
 from model import receiver
 
 FRF = 17.21e9
@@ -77,24 +78,10 @@ def printed(log, name):
 
 def read_columns(path, count):
     """The scale and count value columns of a wrdata file with one scale."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such file")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or number == 1 and not _is_number(fields[0]):
-                continue
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise BenchError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if len(row) != count + 1 or not all(math.isfinite(x) for x in row):
-                raise BenchError(f"{path}:{number}: expected {count + 1} numbers")
-            rows.append(row)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: fewer than two rows")
-    return np.array(rows).T
+    try:
+        return ifdft.read_wrdata(path, count)
+    except ifdft.MeasurementError as error:
+        raise BenchError(str(error))
 
 
 def read_step(path):
@@ -105,23 +92,7 @@ def read_step(path):
     return float(fields[1])
 
 
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 # measurements
-
-def phasor(time, value, frequency, stop, periods):
-    """Complex amplitude of the tone at frequency over whole periods ending at stop."""
-    start = stop - periods / frequency
-    t, v = ifdft._window(time, value, start, stop)
-    integral = np.trapezoid(v * np.exp(-2j * np.pi * frequency * t), t)
-    return 2 * integral / (stop - start)
-
 
 def lna_parameters(folder):
     ac = read_columns(os.path.join(folder, "model_lna_ac.txt"), 8)
