@@ -165,8 +165,9 @@ from the work that closed that review. The model's findings went into RB5.
        cutting the TIA's feedback resistor by 30% cost 3.2 dB of gain and
        left the stage's input IP3 unchanged, so the compression is in the
        mixer. No change; the model's IIP3 is -29.2 dBm at tt and -30.4 dBm
-       at slow, and the two-tone chain gives -31.0 dBm at tt (doc/notes,
-       'Input IP3 set in the mixer, not by the IF swing').
+       at slow (CI run K), and the two-tone chain with the extracted core
+       gives -31.0 dBm at tt (doc/two_tone_tt.txt) (doc/notes, 'Input IP3
+       set in the mixer, not by the IF swing').
      - model_iip3 (stretch) at every corner, and `make iip3-check`
    * - RB6
      - The README said that any supply ramp of 2 us or longer is safe, and

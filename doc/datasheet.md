@@ -121,10 +121,10 @@ Conversion gain falls by 1.7 dB when the LO drops from 0 to -3 dBm and by 4.5 dB
 ## Linearity
 
 The model puts the receiver's IIP3 at -29.2 dBm at tt, -30.4 dBm at slow and -29.6 dBm at
-fast. The conversion stage sets it: the LNA's own IIP3 is near -3 dBm, 26 dB above the
+fast (run K). The conversion stage sets it: the LNA's own IIP3 is near -3 dBm, 26 dB above the
 stage's referred to the input. Reducing the TIA's feedback resistor from 2 to 1.4 kohm
 cost 3.2 dB of gain and left the stage's input IP3 unchanged (0.120 V at the mixer input
-in both), so the compression is in the mixer and not in the IF swing, and trading the
+in both, scratch runs at tt with the extracted core), so the compression is in the mixer and not in the IF swing, and trading the
 TIA's gain would buy no linearity. The two-tone check (`make iip3-check`, tones at 17.23
 and 17.25 GHz, product at 10 MHz, doc/two_tone_tt.txt) gives -31.0 dBm at tt with the
 product rising at 2.95 dB/dB between -55 and -50 dBm a tone, so the model reads 1.8 dB
