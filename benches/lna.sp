@@ -49,7 +49,7 @@ save v(rf_in) v(xdut.rf) i(vlna_pin)
 
 * input match and gain, 10 MHz steps from a 1 V source EMF
 set ok = 0
-foreach step 2n 1n 0.5n
+foreach step 2n 1n 0.5n 4n 0.25n
   if $ok = 0
     reset
     optran 1 1 1 $step 4u 2u
@@ -87,7 +87,7 @@ set gain_text = "$&gain_at"
 * .noise needs its vectors saved, so the save list above is widened first.
 save all
 set ok = 0
-foreach step 2n 1n 0.5n
+foreach step 2n 1n 0.5n 4n 0.25n
   if $ok = 0
     reset
     optran 1 1 1 $step 4u 2u

@@ -188,6 +188,7 @@ let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.xbias.pkl)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pkl)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pkl)))
+let vmos = mx(vmos, abs(v(xdut.xbias.pkl)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pg)-v(vcc_bias)))
 let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.ca)))
 let vmos = mx(vmos, abs(v(xdut.xbias.ed)-v(xdut.xbias.ns)))

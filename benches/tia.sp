@@ -66,9 +66,12 @@ save hold xbias.eb xbias.st vbias_pin#branch vopen_pin#branch vclosed_pin#branch
 * operating point by a supply-ramp transient
 * Newton, gmin and source stepping fail at most corners, and a transient op with fixed
 * supplies stops on 'timestep too small' in the bias cell. The 2 us ramp that follows
-* them lands on the biased state. Its step is 1 ns first: with 10 ns the ramp stopped
-* on 'timestep too small' in the hold ladder at ff, worst-case passives and -20 C, and
-* with 2 ns in the top diode of the hold ladder at the fast corner and 85 C.
+* them lands on the biased state. Its step is 4 ns first: with the hold capacitor and
+* the bias cell's pk clamp in, single ramps of the first analysis at the six CI runs gave
+* a sound state with 4 and 3 ns everywhere, an unsound one with 1 ns at fast and at tt
+* and 85 C, and with 2 ns a stop on 'timestep too small' at fast and 85 C, which fails
+* the run whatever follows. Earlier cells stopped with 10 ns at ff, worst-case passives
+* and -20 C.
 *
 * Every analysis starts from a reset. After an operating point found by the ramp,
 * ngspice-45 leaves every source at 0 V for the next analysis, which then solves an
@@ -94,7 +97,7 @@ save hold xbias.eb xbias.st vbias_pin#branch vopen_pin#branch vclosed_pin#branch
 * (README, TIA settings), for two ramps fewer.
 * The ramp that left a sound state leads the next analysis, because the same ramp
 * gives the same state (at tt and -20 C the 1 ns ramp gives gpi at 7 times ib/VT).
-set steps = ( 1n 2n 0.5n )
+set steps = ( 4n 3n 1n 0.5n 0.25n )
 foreach analysis 1 2 3
   set ok = 0
   foreach step $steps
@@ -140,7 +143,7 @@ foreach analysis 1 2 3
     echo "error: analysis $analysis: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
     quit 1
   end
-  set steps = ( $good_step 1n 2n 0.5n )
+  set steps = ( $good_step 4n 3n 1n 0.5n 0.25n )
   if $analysis = 1
     set v_ac = $ac_plot
     set v_op = $op_plot

@@ -43,7 +43,11 @@ xmp2 b2 p2 vcc vcc sg13_lv_pmos w=3u l=0.5u ng=1
 xmsw n0 p2 b2 b2 sg13_lv_pmos w=16u l=0.5u ng=4
 xr0 n0 n1 gnd rppd w=0.5u l=29u b=0           ; 15 kohm at 50 uA
 xq5 n1 n1 gnd gnd npn13G2 Nx=1
-xcb2 b2 gnd cap_cmim w=36u l=36u               ; 2 pF, RF ground for the cascode base
+* RF ground for the cascode base, 2 pF split three to one between vcc and ground so that
+* b2 tracks the hold's three quarters of vcc through a fast supply ramp and draws no
+* charge from the hold
+xcb2 b2 gnd cap_cmim w=18u l=18u               ; 0.5 pF
+xcb2v vcc b2 cap_cmim w=31u l=31u              ; 1.5 pF
 
 * standby hold
 xrh b2 vdig gnd rppd w=0.5u l=190u b=0        ; 100 kohm

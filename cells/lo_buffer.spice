@@ -44,7 +44,10 @@ xrtop top vlob gnd rppd w=0.5u l=5.1u b=0       ; 2.65 kohm
 xqcas2 vlob vlob cs2 gnd npn13G2 Nx=1
 xqs2 cs2 ib es2 gnd npn13G2 Nx=1
 xres2 es2 gnd gnd rppd w=0.5u l=6.3u b=0
-xcvlob vlob gnd cap_cmim w=30u l=30u            ; 1.35 pF
+* 1.35 pF split three to one between vcc and ground, so that vlob tracks the hold's
+* three quarters of vcc through a fast supply ramp
+xcvlob vlob gnd cap_cmim w=15u l=15u            ; 0.34 pF
+xcvlobv vcc vlob cap_cmim w=26u l=26u           ; 1 pF
 xrhold vlob vdig gnd rppd w=0.5u l=190u b=0     ; 100 kohm standby hold
 
 .ends lo_buffer

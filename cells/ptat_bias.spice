@@ -12,6 +12,9 @@ xcdd pdd gnd cap_cmim w=20u l=20u                        ; 0.6 pF
 xmi3p pk pdb vdig vdig sg13_lv_pmos w=0.15u l=4u       ; weak, about 0.5 uA when enabled
 xmi3n pk pdb pkl gnd sg13_lv_nmos w=1u l=0.5u
 xmkl pkl pkl gnd gnd sg13_lv_nmos w=0.3u l=3u          ; holds the cascode gates above ground
+* When vcc falls with pd low, the cascode gates' capacitance drags pk under ground, where
+* xmkl cannot hold it. xmpkc turns on a threshold under ground and holds it there.
+xmpkc gnd gnd pkl gnd sg13_lv_nmos w=1u l=0.5u
 
 * mirror reference
 xmd pg pg vcc vcc sg13_lv_pmos w=8u l=1u

@@ -10,6 +10,12 @@ xqtop vcc vcc hold gnd npn13G2 Nx=1
 xqd1 hold hold d1 gnd npn13G2 Nx=1
 xqd2 d1 d1 d2 gnd npn13G2 Nx=1
 xqd3 d2 d2 gnd gnd npn13G2 Nx=1
+* The ladder carries leakage-level current, so alone it lifts the hold only slowly after a
+* fast supply ramp. xctop makes it a compensated divider: against the hold's loads, about
+* 5 pF of holds, filters and bases in the slow power run, it lifts the hold to about 0.8
+* of vcc while vcc ramps, and the diodes then settle it to three quarters.
+xctop vcc ctop cap_cmim w=127u l=127u         ; 24 pF, about five times the loads
+xrctop ctop hold gnd rppd w=0.5u l=19u b=0    ; 10 kohm, bounds the surge into the ladder at a supply edge
 
 * vcc sense for the bias cell's switched vdig
 * det sits one leakage VBE under vcc, so the inverter's NMOS gate stays under 1.65 V at

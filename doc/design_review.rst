@@ -6,8 +6,8 @@ cases through it at the worst corner. The table keeps each finding that held,
 in the terms of this design, with the fix and what now covers it. Cases
 R1 to R4 came from a second reading of the plan and were checked against
 the first transistor circuits. Cases RB1 to RB5 came from a review of the
-first whole receiver as built, each checked with a short run, and RB6 to RB8
-from the work that closed that review. The model's findings went into RB5.
+first whole receiver as built, each checked with a short run, RB6 to RB8
+from the work that closed that review, and RB9 and RB10 from the crossings. The model's findings went into RB5.
 
 .. list-table::
    :header-rows: 1
@@ -175,10 +175,10 @@ from the work that closed that review. The model's findings went into RB5.
      - moderate
      - A 200 us ramp of vcc and vdig with pd low was simulated at slow, fast
        and ss at 85 C; it ends biased with every device inside its ratings.
-       The claim is bounded to what was shown: the 2 us ramp itself misses
-       its ratings at slow and at the cold crossings.
-     - the slow-ramp testbench outside CI (make ramp-slow), README Crossings
-       and Integration, and the pending ramp rows
+       The claim is bounded to what was shown: 2 and 200 us ramps. Since
+       the compensated ladder (RB9) the 2 us ramp meets its ratings too.
+     - the slow-ramp testbench outside CI (make ramp-slow), hbt_vce_ramp and
+       mos_voltage_ramp, README Crossings and Integration
    * - RB7
      - The TIA's stability testbench biased the mixer and TIA from kit
        resistors, so its phase margins were taken at currents that were not
@@ -197,6 +197,30 @@ from the work that closed that review. The model's findings went into RB5.
      - The input holds return to vref, which rests at the hold in standby.
        The loop gain there rose to 21.6. The price is a slower hold of the
        TIA inputs after a fast supply ramp (hbt_vce_ramp at tt rose from
-       1.42 to 1.53 V, a row already pending).
+       1.42 to 1.53 V, a row then pending, met since RB9).
      - tia_cm_phase_margin at every corner and both temperatures, and the
        TIA crossings at 85 C (README, Crossings)
+   * - RB9
+     - The ladder hold carries leakage-level current, so after a 2 us supply
+       ramp it sat at 0.98 V at slow instead of about 1.14 V, with the LO
+       follower bias, the mixer's vbias and the TIA's vref under it. At the
+       enable edge the quad and the LO followers saw 1.58 V at slow and up
+       to 1.74 V at the cold crossings, and the bleed PMOS 1.67 V.
+     - serious
+     - The ladder is a compensated divider: 24 pF from vcc to the hold
+       through 10 kohm, with the LNA cascode base's and the LO follower
+       bias's filter capacitors split three to one between vcc and ground.
+       Ramp VCE 1.34 V and ramp MOS 1.52 V at worst over the CI corners
+       (doc/notes, 'Enable after a fast supply ramp').
+     - hbt_vce_ramp, mos_voltage_ramp, hbt_vce_sequence and
+       mos_voltage_sequence at every CI corner, and the power and sequence
+       crossings (README, Crossings)
+   * - RB10
+     - When vcc falls under vdig at 1.32 V with pd low, the PMOS cascode
+       gate line pk of the bias cell is dragged to -0.46 V and the pd
+       inverter sees 1.69 to 1.73 V.
+     - moderate
+     - An NMOS with its gate at ground holds pk a threshold under ground:
+       1.46 V at the same crossings (doc/notes, 'The bias cell's cascode
+       gates when vcc falls').
+     - mos_voltage_sequence, and the sequence crossings at vdig 1.32 V

@@ -42,7 +42,10 @@ three quarters of vcc. The ladder draws about 40 nA at 1.89 V and 85 C. vdig sup
 the bias cell's pd logic and the mixer's X hold, through a switch that opens while vcc is
 sensed to be down, so vdig draws about 1 nA with vcc at 0 V. The bias cell also stays in
 standby for about a microsecond after vcc is sensed, so that a fast supply ramp has ended
-before the bias starts. The TIA's tail, reference and error sinks are npn mirrors, because
+before the bias starts. The ladder alone carries too little current to follow a fast
+ramp, so 24 pF from vcc to the hold through 10 kohm make it a compensated divider, and
+the largest filter capacitors on held nodes divide vcc three to one themselves (doc/notes,
+'Enable after a fast supply ramp'). The TIA's tail, reference and error sinks are npn mirrors, because
 the NMOS tail they replace leaked 0.76 uA at ff and 85 C. The TIA's input holds return to
 its common-mode reference, which rests on the hold in standby: returned to the hold itself,
 they let the input common mode move the hold, which is high impedance when enabled, and
@@ -142,84 +145,75 @@ to the rows by reading them, marked "by hand". VCE is the largest npn13G2 collec
 emitter voltage (limit 1.5 V), MOS the largest voltage across any two sg13_lv terminals
 (limit 1.65 V); "ramp" is the 2 us supply ramp with pd low, and the plain VCE and MOS are
 taken in standby and through enable. Every figure is from the blocks' netlists with the
-drawn mixer core extracted. Each command was also given `--samples 0`, `-j 1` (ramp_slow
-`-j 3`) and an output folder of its own. The runs:
+drawn mixer core extracted. Each command was also given `--samples 0`, `-j 1` unless said
+below (ramp_slow `-j 3`) and an output folder of its own. The runs:
 
-- X0: the commands at commit b83455b, before the TIA's input holds moved to vref and
-  before the chain's settings changed. The lna and core cells and the core testbench
-  are unchanged since (the lna testbench holds the whole receiver, and its figures at
-  the three CI corners moved by less than 0.05 dB with the TIA change); the chain at
-  slow_hot has not been rerun since the TIA change, so its X0 figures describe the
-  earlier TIA.
-- X1: the commands at commit 53ea0e8, whose cells, power and sequence testbenches are
-  those of this release.
-- X2: the tia and ramp_slow commands at commit 06743f9 or its parent 5a69353, which share
-  every cell and the tia testbench, with the tia testbench checking the small-signal
-  state of every operating point (doc/notes, 'Small-signal parameters after the
-  supply-ramp operating point').
-- X3: the tia commands with the tia testbench of commit 7e566a0, whose loops share their
-  injection analyses (section CPU time), and the cells of run J, each with `-j 2`, on
-  the working tree of the commit that brought the model.
+- X0: the core commands at commit b83455b. The core cells and the core testbench are
+  unchanged since.
+- X4: the power, sequence, lna, tia, ramp_slow and chain commands, each power, sequence,
+  lna and tia command with `-j 2`, on the working tree of the commit that brings the compensated
+  hold ladder, the bias cell's pk clamp and the tia testbench's 4 ns first ramp step, so
+  on this release's cells and testbenches.
 
 Each crossing that misses a row is on signoff/pending (the crossing_* rows, or the row
 itself where CI also misses it).
 
 | Crossing | Testbench | Figures | Rows | Run | Command |
 |---|---|---|---|---|---|
-| 1, fast_low | power | 1.08 V: standby 0.418 uA, settling 0.31 us, start-up 1.000, VCE 1.355 V, MOS 1.382 V, ramp VCE 1.384 V, ramp MOS 1.394 V, transconductor VCE 0.739 V. 1.32 V: 0.424 uA, 0.26 us, 1.000, 1.354 V, 1.489 V, 1.414 V, 1.402 V, 0.740 V | all met | X1 | `signoff sim crossings/crossings.toml power --corner fast_low --at vdig=1.08,1.32` |
-| 1, fast_low | sequence | 1.08 V: vdig current 0.0083 uA, VCE 1.354 V, MOS 1.409 V. 1.32 V: 0.0127 uA, 1.357 V, 1.439 V | all met | X1 | `signoff sim crossings/crossings.toml sequence --corner fast_low --at vdig=1.08,1.32` |
-| ff, bcs, 1.71 V, -20 C (the -20 C half of fast_low) | power | 1.08 V: standby 0.104 uA, settling 0.33 us, start-up 1.000, VCE 1.385 V, MOS 1.304 V, ramp VCE 1.604 V, ramp MOS 1.675 V, transconductor VCE 0.583 V. 1.32 V: no figures, 'timestep too small' at 2.34 us on the TIA's xqerr_n | ramp VCE and ramp MOS over their ratings at 1.08 V (by hand); no figures at 1.32 V | X1 | as fast_low above |
-| 2, ss_bcs_cold (the -20 C half of ss_bcs_hot) | power | 1.08 V: standby 0.091 uA, settling 0.47 us, start-up 1.000, VCE 1.302 V, MOS 1.387 V, ramp VCE 1.545 V, ramp MOS 1.629 V, transconductor VCE 0.566 V. 1.32 V: 0.091 uA, 0.34 us, 1.000, 1.322 V, 1.635 V, 1.579 V, 1.658 V, 0.568 V | ramp VCE over its rating at both vdig, ramp MOS at 1.32 V (by hand) | X1 | `signoff sim crossings/crossings.toml power --corner ss_bcs_hot --at vdig=1.08,1.32` |
-| 2, ss_bcs_cold | sequence | 1.08 V: vdig current 0.00018 uA, VCE 1.536 V, MOS 1.618 V. 1.32 V: 0.00051 uA, 1.539 V, 1.625 V | hbt_vce_sequence missed at both vdig | X1 | `signoff sim crossings/crossings.toml sequence --corner ss_bcs_cold --at vdig=1.08,1.32` |
-| 2, ss_bcs_hot | power | 1.08 V: standby 0.194 uA, settling 0.47 us, start-up 1.000, VCE 1.332 V, MOS 1.424 V, ramp VCE 1.291 V, ramp MOS 1.413 V, transconductor VCE 0.720 V. 1.32 V: 0.187 uA, 0.36 us, 1.000, 1.322 V, 1.525 V, 1.319 V, 1.412 V, 0.723 V | all met | X1 | `signoff sim crossings/crossings.toml power --corner ss_bcs_hot --at vdig=1.08,1.32` |
-| 2, ss_bcs_hot | sequence | 1.08 V: vdig current 0.00061 uA, VCE 1.291 V, MOS 1.534 V. 1.32 V: 0.00098 uA, 1.321 V, 1.732 V | mos_voltage_sequence missed at 1.32 V (the bias cell's pd inverter) | X1 | `signoff sim crossings/crossings.toml sequence --corner ss_bcs_hot --at vdig=1.08,1.32` |
-| 2, ff_wcs_hot | power | 1.08 V: standby 0.495 uA, settling 0.40 us, start-up 1.000, VCE 1.512 V, MOS 1.567 V, ramp VCE 1.449 V, ramp MOS 1.588 V, transconductor VCE 0.735 V. 1.32 V: 0.498 uA, 0.35 us, 1.000, 1.512 V, 1.524 V, 1.469 V, 1.575 V, 0.738 V | hbt_vce_standby missed at both vdig | X1 | `signoff sim crossings/crossings.toml power --corner ff_wcs_hot --at vdig=1.08,1.32` |
-| 2, ff_wcs_hot | sequence | 1.08 V: vdig current 0.0083 uA, VCE 1.430 V, MOS 1.594 V. 1.32 V: 0.0127 uA, 1.429 V, 1.593 V | all met | X1 | `signoff sim crossings/crossings.toml sequence --corner ff_wcs_hot --at vdig=1.08,1.32` |
-| 2, ff_wcs_cold (the -20 C half of ff_wcs_hot) | power | 1.08 V: standby 0.147 uA, settling 0.43 us, start-up 1.000, VCE 1.518 V, MOS 1.439 V, ramp VCE 1.708 V, ramp MOS 1.548 V, transconductor VCE 0.585 V. 1.32 V: 0.149 uA, 0.38 us, 1.000, 1.516 V, 1.548 V, 1.818 V, 1.558 V, 0.587 V | hbt_vce_standby_cold missed at both vdig; ramp VCE over its rating at both vdig (by hand) | X1 | as ff_wcs_hot above |
-| 2, ff_wcs_cold | sequence | 1.08 V: vdig current 0.0014 uA, VCE 1.650 V, MOS 1.527 V. 1.32 V: 0.0032 uA, 1.650 V, 1.523 V | hbt_vce_sequence missed at both vdig | X1 | `signoff sim crossings/crossings.toml sequence --corner ff_wcs_cold --at vdig=1.08,1.32` |
-| 3, slow at vdig 1.32 V | power | standby 0.098 uA, settling 0.45 us, start-up 1.000, VCE 1.338 V, MOS 1.637 V, ramp VCE 1.644 V, ramp MOS 1.679 V, transconductor VCE 0.520 V | hbt_vce_ramp and mos_voltage_ramp missed, as at slow with 1.08 V | X1 | `signoff sim crossings/crossings.toml power --corner slow --at vdig=1.32` |
-| 3, slow at vdig 1.32 V | sequence | vdig current 0.00050 uA, VCE 1.580 V, MOS 1.666 V | hbt_vce_sequence and mos_voltage_sequence missed | X1 | `signoff sim crossings/crossings.toml sequence --corner slow --at vdig=1.32` |
-| 3, fast at vdig 1.08 V | power | 85 C: standby 0.445 uA, settling 0.31 us, start-up 1.000, VCE 1.496 V, MOS 1.562 V, ramp VCE 1.387 V, ramp MOS 1.572 V, transconductor VCE 0.838 V. The -20 C half is in the fast_cold row | all met | X1 | `signoff sim crossings/crossings.toml power --corner fast --at vdig=1.08` |
-| 3, fast at vdig 1.08 V | sequence | vdig current 0.0083 uA, VCE 1.347 V, MOS 1.581 V | all met | X1 | `signoff sim crossings/crossings.toml sequence --corner fast --at vdig=1.08` |
-| 3, tt at both vdig | power | 1.08 V: standby 0.171 uA, settling 0.42 us, start-up 1.000, VCE 1.367 V, MOS 1.369 V, ramp VCE 1.526 V, ramp MOS 1.451 V, transconductor VCE 0.663 V. 1.32 V: 0.170 uA, 0.34 us, 1.000, 1.367 V, 1.548 V, 1.531 V, 1.464 V, 0.665 V. At -20 C: ramp VCE 1.587 and 1.691 V, ramp MOS 1.579 and 1.624 V | hbt_vce_ramp missed at both vdig; at -20 C ramp VCE over its rating at both vdig (by hand) | X1 | `signoff sim crossings/crossings.toml power --corner tt --at vdig=1.08,1.32` |
-| 3, tt at both vdig | sequence | 1.08 V: vdig current 0.0008 uA, VCE 1.526 V, MOS 1.569 V. 1.32 V: 0.0016 uA, 1.526 V, 1.702 V | hbt_vce_sequence missed at both vdig (the TIA error pair), mos_voltage_sequence at 1.32 V (the bias cell's pd inverter) | X1 | `signoff sim crossings/crossings.toml sequence --corner tt --at vdig=1.08,1.32` |
-| 4, fast_cold | power | 1.08 V: standby 0.126 uA, settling 0.32 us, start-up 1.000, VCE 1.497 V, MOS 1.435 V, ramp VCE 1.631 V, ramp MOS 1.526 V, transconductor VCE 0.637 V. 1.32 V: 0.129 uA, 0.28 us, 1.000, 1.495 V, 1.547 V, 1.743 V, 1.526 V, 0.639 V | hbt_vce_ramp missed at both vdig | X1 | `signoff sim crossings/crossings.toml power --corner fast_cold --at vdig=1.08,1.32` |
-| 4, fast_cold | sequence | 1.08 V: vdig current 0.0014 uA, VCE 1.628 V, MOS 1.600 V. 1.32 V: 0.0032 uA, 1.628 V, 1.685 V | hbt_vce_sequence missed at both vdig, mos_voltage_sequence at 1.32 V | X1 | `signoff sim crossings/crossings.toml sequence --corner fast_cold --at vdig=1.08,1.32` |
-| 1, fast_low | tia | 1.08 V: -20 C: DM phase margin 88.0 deg, CM phase margin 71.6 deg, transimpedance 3.24 kohm. 85 C: 89.1 deg, 70.5 deg, 3.27 kohm | all met | X2 | `signoff sim crossings/crossings.toml tia --corner fast_low --at vdig=1.08` |
-| 1, fast_low | tia | 1.32 V: 85 C: DM phase margin 90.0 deg, CM phase margin 78.5 deg, transimpedance 3.24 kohm. -20 C: no figures, every ramp step left the small-signal state unsound (gpi 7 to 22 times ib/VT) | no figures at -20 C (pending, crossing_tia_small_signal) | X2 | `signoff sim crossings/crossings.toml tia --corner fast_low --at vdig=1.32` |
-| 2, ff_wcs_hot and ff_wcs_cold | tia | 1.08 V: -20 C: DM 90.6 deg, CM 99.7 deg, 3.80 kohm. 85 C: 89.9 deg, 80.7 deg, 3.91 kohm. 1.32 V: -20 C: 89.1 deg, 83.1 deg, 3.86 kohm. 85 C: 90.1 deg, 82.9 deg, 3.90 kohm | all met | X2 | `signoff sim crossings/crossings.toml tia --corner ff_wcs_hot --at vdig=1.08` and `--at vdig=1.32` |
-| 3, slow at vdig 1.32 V | tia | -20 C: DM 90.8 deg, CM 98.8 deg, 3.80 kohm. 85 C: 92.3 deg, 96.6 deg, 3.82 kohm | all met | X2 | `signoff sim crossings/crossings.toml tia --corner slow --at vdig=1.32` |
-| 3, tt at both vdig | tia | 1.08 V: -20 C: DM 88.4 deg, CM 76.7 deg, 3.55 kohm. 85 C: 89.8 deg, 80.3 deg, 3.58 kohm. 1.32 V: -20 C: 88.7 deg, 80.5 deg, 3.54 kohm. 85 C: 89.7 deg, 79.4 deg, 3.58 kohm | all met | X3 | `signoff sim crossings/crossings.toml tia --corner tt --at vdig=1.08` and `--at vdig=1.32` |
-| 2, ss_bcs_cold and ss_bcs_hot | tia | 1.08 V: -20 C: DM 88.5 deg, CM 77.3 deg, 3.22 kohm. 85 C: 90.4 deg, 79.0 deg, 3.23 kohm. 1.32 V: -20 C: 88.1 deg, 73.1 deg, 3.23 kohm. 85 C: 92.2 deg, 96.6 deg, 3.17 kohm | all met | X3 | `signoff sim crossings/crossings.toml tia --corner ss_bcs_hot --at vdig=1.08` and `--at vdig=1.32` |
-| 3, fast at vdig 1.08 V | tia | -20 C: DM 87.4 deg, CM 67.9 deg, 3.25 kohm. 85 C: 88.9 deg, 76.8 deg, 3.26 kohm | all met | X3 | `signoff sim crossings/crossings.toml tia --corner fast --at vdig=1.08` |
-| 1, fast_low | lna | NF 1.71 to 2.38 dB, S11 -17.5 to -14.6 dB, gain 21.9 to 22.4 dB over -20 and 85 C at both vdig | all met | X0 | `signoff sim crossings/crossings.toml lna --corner fast_low --at vdig=1.08,1.32` |
+| 1, fast_low | power | 1.08 V: standby 0.340 uA, settling 0.32 us, start-up 1.000, VCE 1.298 V, MOS 1.383 V, ramp VCE 1.240 V, ramp MOS 1.391 V, transconductor VCE 0.738 V. 1.32 V: 0.346 uA, 0.27 us, 1.000, 1.322 V, 1.489 V, 1.318 V, 1.412 V, 0.740 V | all met | X4 | `signoff sim crossings/crossings.toml power --corner fast_low --at vdig=1.08,1.32` |
+| 1, fast_low | sequence | 1.08 V: vdig current 0.0083 uA, VCE 1.235 V, MOS 1.399 V. 1.32 V: 0.013 uA, 1.321 V, 1.439 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner fast_low --at vdig=1.08,1.32` |
+| ff, bcs, 1.71 V, -20 C (the -20 C half of fast_low) | power | 1.08 V: standby 0.070 uA, settling 0.33 us, start-up 1.000, VCE 1.315 V, MOS 1.303 V, ramp VCE 1.343 V, ramp MOS 1.316 V, transconductor VCE 0.582 V. 1.32 V: 0.073 uA, 0.29 us, 1.000, 1.322 V, 1.542 V, 1.338 V, 1.351 V, 0.584 V | all met (ramp rows by hand) | X4 | as fast_low above |
+| 2, ss_bcs_cold (the -20 C half of ss_bcs_hot) | power | 1.08 V: standby 0.068 uA, settling 0.48 us, start-up 1.000, VCE 1.287 V, MOS 1.387 V, ramp VCE 1.310 V, ramp MOS 1.303 V, transconductor VCE 0.566 V. 1.32 V: 0.067 uA, 0.34 us, 1.000, 1.321 V, 1.633 V, 1.319 V, 1.372 V, 0.567 V | all met (ramp rows by hand) | X4 | `signoff sim crossings/crossings.toml power --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ss_bcs_cold | sequence | 1.08 V: vdig current 0.00025 uA, VCE 1.311 V, MOS 1.304 V. 1.32 V: 0.00051 uA, 1.323 V, 1.529 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner ss_bcs_cold --at vdig=1.08,1.32` |
+| 2, ss_bcs_hot | power | 1.08 V: standby 0.129 uA, settling 0.47 us, start-up 1.000, VCE 1.333 V, MOS 1.424 V, ramp VCE 1.218 V, ramp MOS 1.413 V, transconductor VCE 0.720 V. 1.32 V: 0.122 uA, 0.37 us, 1.000, 1.321 V, 1.525 V, 1.319 V, 1.412 V, 0.722 V | all met | X4 | `signoff sim crossings/crossings.toml power --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ss_bcs_hot | sequence | 1.08 V: vdig current 0.00061 uA, VCE 1.218 V, MOS 1.416 V. 1.32 V: 0.00098 uA, 1.320 V, 1.465 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot | power | 1.08 V: standby 0.419 uA, settling 0.42 us, start-up 1.000, VCE 1.469 V, MOS 1.568 V, ramp VCE 1.353 V, ramp MOS 1.579 V, transconductor VCE 0.733 V. 1.32 V: 0.421 uA, 0.37 us, 1.000, 1.468 V, 1.524 V, 1.353 V, 1.528 V, 0.735 V | all met | X4 | `signoff sim crossings/crossings.toml power --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot | sequence | 1.08 V: vdig current 0.0083 uA, VCE 1.353 V, MOS 1.587 V. 1.32 V: 0.013 uA, 1.353 V, 1.539 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_cold (the -20 C half of ff_wcs_hot) | power | 1.08 V: standby 0.074 uA, settling 0.45 us, start-up 1.000, VCE 1.501 V, MOS 1.437 V, ramp VCE 1.412 V, ramp MOS 1.476 V, transconductor VCE 0.582 V. 1.32 V: 0.077 uA, 0.40 us, 1.000, 1.499 V, 1.546 V, 1.464 V, 1.451 V, 0.584 V | hbt_vce_standby_cold missed at 1.08 V (the TIA error pair entering standby); ramp rows met (by hand) | X4 | as ff_wcs_hot above |
+| 2, ff_wcs_cold | sequence | 1.08 V: vdig current 0.0014 uA, VCE 1.419 V, MOS 1.480 V. 1.32 V: 0.0032 uA, 1.415 V, 1.459 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner ff_wcs_cold --at vdig=1.08,1.32` |
+| 3, slow at vdig 1.32 V | power | standby 0.077 uA, settling 0.46 us, start-up 1.000, VCE 1.322 V, MOS 1.635 V, ramp VCE 1.335 V, ramp MOS 1.369 V, transconductor VCE 0.519 V | all met | X4 | `signoff sim crossings/crossings.toml power --corner slow --at vdig=1.32` |
+| 3, slow at vdig 1.32 V | sequence | vdig current 0.0005 uA, VCE 1.341 V, MOS 1.466 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner slow --at vdig=1.32` |
+| 3, fast at vdig 1.08 V | power | 85 C: standby 0.396 uA, settling 0.32 us, start-up 1.000, VCE 1.435 V, MOS 1.563 V, ramp VCE 1.343 V, ramp MOS 1.570 V, transconductor VCE 0.837 V. The -20 C half is in the fast_cold row | all met | X4 | `signoff sim crossings/crossings.toml power --corner fast --at vdig=1.08` |
+| 3, fast at vdig 1.08 V | sequence | vdig current 0.0083 uA, VCE 1.343 V, MOS 1.579 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner fast --at vdig=1.08` |
+| 3, tt at both vdig | power | 1.08 V: standby 0.093 uA, settling 0.43 us, start-up 1.000, VCE 1.333 V, MOS 1.367 V, ramp VCE 1.292 V, ramp MOS 1.400 V, transconductor VCE 0.662 V. 1.32 V: 0.091 uA, 0.35 us, 1.000, 1.328 V, 1.546 V, 1.319 V, 1.416 V, 0.663 V. -20 C: 1.08 V: standby 0.071 uA, settling 0.44 us, start-up 1.000, VCE 1.396 V, MOS 1.347 V, ramp VCE 1.364 V, ramp MOS 1.355 V, transconductor VCE 0.577 V. 1.32 V: 0.071 uA, 0.36 us, 1.000, 1.393 V, 1.591 V, 1.356 V, 1.413 V, 0.579 V | all met (the -20 C ramp rows by hand) | X4 | `signoff sim crossings/crossings.toml power --corner tt --at vdig=1.08,1.32` |
+| 3, tt at both vdig | sequence | 1.08 V: vdig current 0.0008 uA, VCE 1.294 V, MOS 1.402 V. 1.32 V: 0.0016 uA, 1.323 V, 1.462 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner tt --at vdig=1.08,1.32` |
+| 4, fast_cold | power | 1.08 V: standby 0.067 uA, settling 0.34 us, start-up 1.000, VCE 1.479 V, MOS 1.434 V, ramp VCE 1.389 V, ramp MOS 1.477 V, transconductor VCE 0.637 V. 1.32 V: 0.070 uA, 0.29 us, 1.000, 1.477 V, 1.545 V, 1.383 V, 1.451 V, 0.638 V | all met | X4 | `signoff sim crossings/crossings.toml power --corner fast_cold --at vdig=1.08,1.32` |
+| 4, fast_cold | sequence | 1.08 V: vdig current 0.0014 uA, VCE 1.395 V, MOS 1.479 V. 1.32 V: 0.0032 uA, 1.393 V, 1.458 V | all met | X4 | `signoff sim crossings/crossings.toml sequence --corner fast_cold --at vdig=1.08,1.32` |
+| 1, fast_low | tia | 1.08 V: -20 C: DM 87.4 deg, CM 65.1 deg, 3.26 kohm. 85 C: DM 88.9 deg, CM 68.0 deg, 3.28 kohm. 1.32 V: -20 C: DM 87.6 deg, CM 68.1 deg, 3.25 kohm. 85 C: DM 89.0 deg, CM 69.2 deg, 3.28 kohm | all met | X4 | `signoff sim crossings/crossings.toml tia --corner fast_low --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot and ff_wcs_cold | tia | 1.08 V: -20 C: DM 87.8 deg, CM 68.0 deg, 3.92 kohm. 85 C: DM 88.7 deg, CM 69.4 deg, 3.96 kohm. 1.32 V: -20 C: DM 88.0 deg, CM 70.6 deg, 3.91 kohm. 85 C: DM 90.9 deg, CM 90.5 deg, 3.86 kohm | all met | X4 | `signoff sim crossings/crossings.toml tia --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 3, slow at vdig 1.32 V | tia | 1.32 V: -20 C: DM 88.1 deg, CM 68.8 deg, 3.91 kohm. 85 C: DM 89.5 deg, CM 70.7 deg, 3.94 kohm | all met | X4 | `signoff sim crossings/crossings.toml tia --corner slow --at vdig=1.32` |
+| 3, tt at both vdig | tia | 1.08 V: -20 C: DM 87.8 deg, CM 69.6 deg, 3.58 kohm. 85 C: DM 89.1 deg, CM 74.2 deg, 3.60 kohm. 1.32 V: -20 C: DM 87.6 deg, CM 67.7 deg, 3.59 kohm. 85 C: DM 88.8 deg, CM 70.8 deg, 3.62 kohm | all met | X4 | `signoff sim crossings/crossings.toml tia --corner tt --at vdig=1.08,1.32` |
+| 2, ss_bcs_cold and ss_bcs_hot | tia | 1.08 V: -20 C: DM 87.6 deg, CM 67.1 deg, 3.25 kohm. 85 C: DM 89.8 deg, CM 73.8 deg, 3.25 kohm. 1.32 V: -20 C: DM 87.4 deg, CM 65.1 deg, 3.25 kohm. 85 C: DM 89.2 deg, CM 67.7 deg, 3.27 kohm | all met | X4 | `signoff sim crossings/crossings.toml tia --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 3, fast at vdig 1.08 V | tia | 1.08 V: -20 C: DM 87.8 deg, CM 72.5 deg, 3.24 kohm. 85 C: DM 88.2 deg, CM 70.0 deg, 3.29 kohm | all met | X4 | `signoff sim crossings/crossings.toml tia --corner fast --at vdig=1.08` |
+| 1, fast_low | lna | NF 1.71 to 2.38 dB, S11 -17.4 to -14.6 dB, gain 21.8 to 22.4 dB over -20 and 85 C at both vdig | all met | X4 | `signoff sim crossings/crossings.toml lna --corner fast_low --at vdig=1.08,1.32` |
+| 2, ss_bcs_cold and ss_bcs_hot | lna | NF 1.71 to 2.42 dB, S11 -17.5 to -14.6 dB, gain 21.5 to 22.4 dB over -20 and 85 C at both vdig | all met | X4 | `signoff sim crossings/crossings.toml lna --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot and ff_wcs_cold | lna | NF 2.62 to 3.54 dB, S11 -17.6 to -14.4 dB, gain 19.5 to 20.5 dB over -20 and 85 C at both vdig | all met | X4 | `signoff sim crossings/crossings.toml lna --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 3, slow at vdig 1.32 V | lna | NF 2.63 to 3.58 dB, S11 -17.3 to -14.3 dB, gain 19.2 to 20.4 dB over -20 and 85 C | all met | X4 | `signoff sim crossings/crossings.toml lna --corner slow --at vdig=1.32` |
+| 3, fast at vdig 1.08 V | lna | NF 1.70 to 2.38 dB, S11 -17.0 to -14.3 dB, gain 21.8 to 22.5 dB over -20 and 85 C | all met | X4 | `signoff sim crossings/crossings.toml lna --corner fast --at vdig=1.08` |
+| 3, tt at both vdig | lna | NF 2.10 to 2.88 dB, S11 -30.9 to -28.7 dB, gain 20.8 to 21.5 dB over -20 and 85 C at both vdig | all met | X4 | `signoff sim crossings/crossings.toml lna --corner tt --at vdig=1.08,1.32` |
 | 1, fast_low | core | phase error 0.054 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner fast_low --at vdig=1.08,1.32` |
 | 2, ss_bcs_cold | core | phase error 0.051 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ss_bcs_cold --at vdig=1.08,1.32` |
 | 2, ss_bcs_hot | core | phase error 0.054 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ss_bcs_hot --at vdig=1.08,1.32` |
-| 2, ss_bcs_cold and ss_bcs_hot | lna | NF 1.71 to 2.38 dB, S11 -17.6 to -13.7 dB, gain 20.7 to 22.4 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner ss_bcs_hot --at vdig=1.08,1.32` |
-| 2, ff_wcs_hot and ff_wcs_cold | lna | NF 2.62 to 3.61 dB, S11 -17.6 to -14.4 dB, gain 18.9 to 20.5 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner ff_wcs_hot --at vdig=1.08,1.32` |
 | 2, ff_wcs_hot | core | phase error 0.488 deg, imbalance 0.076 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ff_wcs_hot --at vdig=1.08,1.32` |
 | 2, ff_wcs_cold | core | phase error 0.415 deg, imbalance 0.077 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ff_wcs_cold --at vdig=1.08,1.32` |
-| 3, slow at vdig 1.32 V | lna | -20 C: NF 2.63 dB, S11 -17.3 dB, gain 20.4 dB. 85 C: 3.56 dB, -14.2 dB, 19.4 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner slow --at vdig=1.32` |
-| 3, fast at vdig 1.08 V | lna | -20 C: NF 1.70 dB, S11 -14.3 dB, gain 22.5 dB. 85 C: 2.38 dB, -17.0 dB, 21.8 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner fast --at vdig=1.08` |
-| 3, tt at both vdig | lna | NF 2.10 to 2.92 dB, S11 -30.9 to -28.7 dB, gain 20.4 to 21.5 dB | all met | X0 | `signoff sim crossings/crossings.toml lna --corner tt --at vdig=1.08,1.32` |
 | 4, fast_cold | core | phase error 0.050 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner fast_cold --at vdig=1.08,1.32` |
-| 5, slow_hot | chain | 1.08 V: conversion gain 36.5 dB, LO rejection 78.1 dB, power 15.44 mW, LO amplitude 0.142 V, VCE 1.342 V, MOS 1.331 V, IF offset -9.13 mV. 1.32 V: 36.4 dB, 79.3 dB, 15.46 mW, 0.142 V, 1.342 V, 1.331 V, -9.16 mV (earlier TIA holds and chain settings) | all met | X0 | `signoff sim crossings/crossings.toml chain --corner slow_hot --samples 0 --at vdig=1.08,1.32` |
-| 5, slow_hot | chain, -20 C half (the slow corner at both vdig) | 1.08 V: conversion gain 38.9 dB, LO rejection 97.5 dB, power 13.95 mW, LO amplitude 0.146 V, VCE 1.350 V, MOS 1.112 V, IF offset -7.26 mV. 1.32 V: 38.7 dB, 100.4 dB, 13.96 mW, 0.146 V, 1.350 V, 1.320 V, -7.35 mV (earlier TIA holds and chain settings) | all met | X0 | as above |
-| Slow ramp, slow | ramp_slow | start-up 1.0004, ramp VCE 1.368 V (at 161 us), ramp MOS 1.342 V, VCE 1.334 V, MOS 1.384 V, standby 0.092 uA, settling 0.60 us | all met | X2 | `signoff sim crossings/crossings.toml ramp_slow --corner slow,fast,slow_hot -j 3` (`make ramp-slow`) |
-| Slow ramp, fast | ramp_slow | start-up 1.0000, ramp VCE 1.058 V (at 200 us), ramp MOS 1.485 V (at 206 us), VCE 1.496 V, MOS 1.518 V, standby 0.450 uA, settling 0.27 us | all met | X2 | as above |
-| Slow ramp, slow_hot | ramp_slow | start-up 0.9997, ramp VCE 1.136 V (at 141 us), ramp MOS 1.399 V (at 206 us), VCE 1.248 V, MOS 1.409 V, standby 0.225 uA, settling 0.57 us | all met | X2 | as above |
+| 5, slow_hot | chain | 1.08 V: conversion gain 36.5 dB, LO rejection 73.2 dB, power 15.41 mW, LO amplitude 0.143 V, VCE 1.340 V, MOS 1.331 V, IF offset -9.33 mV. 1.32 V: 36.5 dB, 72.3 dB, 15.46 mW, 0.143 V, 1.340 V, 1.331 V, -9.24 mV | all met | X4 | `signoff sim crossings/crossings.toml chain --corner slow_hot --samples 0 --at vdig=1.08,1.32` (`-j 4`) |
+| 5, slow_hot | chain, -20 C half (the slow corner at both vdig) | 1.08 V: conversion gain 39.0 dB, LO rejection 85.2 dB, power 13.96 mW, LO amplitude 0.147 V, VCE 1.349 V, MOS 1.112 V, IF offset -7.34 mV. 1.32 V: 38.8 dB, 85.0 dB, 13.96 mW, 0.147 V, 1.349 V, 1.320 V, -7.46 mV | all met | X4 | as above |
+| Slow ramp, slow | ramp_slow | start-up 1.0004, ramp VCE 1.096 V (at 206 us), ramp MOS 1.204 V (at 206 us), VCE 1.311 V, MOS 1.382 V, standby 0.075 uA, settling 0.61 us | all met | X4 | `signoff sim crossings/crossings.toml ramp_slow --corner slow,fast,slow_hot -j 3` (`make ramp-slow`) |
+| Slow ramp, fast | ramp_slow | start-up 1.0000, ramp VCE 1.058 V (at 206 us), ramp MOS 1.485 V (at 206 us), VCE 1.433 V, MOS 1.518 V, standby 0.401 uA, settling 0.28 us | all met | X4 | as above |
+| Slow ramp, slow_hot | ramp_slow | start-up 0.9997, ramp VCE 1.136 V (at 141 us), ramp MOS 1.399 V (at 206 us), VCE 1.201 V, MOS 1.409 V, standby 0.129 uA, settling 0.58 us | all met | X4 | as above |
 
-What the misses are, which devices they fall on and which solver stops were the
+What the misses were, which devices they fell on and which solver stops were the
 simulator's rather than the circuit's is written up in doc/, 'Crossings of the
-specification's ranges'. In short: the cold crossings and tt overstress the upper HBTs
-just after a 2 us supply ramp and at the enable edge of the sequence testbench, while the
-ladder hold has not settled (the mechanism of the pending ramp and sequence rows); the
-bias cell's pd inverter sees 1.69 to 1.73 V when vcc falls under vdig at 1.32 V; ff with
-worst-case passives puts an HBT at 1.51 to 1.52 V in standby; and one power run stops on
-'timestep too small' on a nearly idle HBT. The TIA's loops, which failed at 85 C at
-slow with vdig 1.32 V and at fast with vdig 1.08 V before its input holds moved to vref,
-hold at every crossing in run X2.
+specification's ranges'. In run X4 one row misses: entering standby at ff with
+worst-case passives, 1.89 V, -20 C and vdig 1.08 V, the TIA error pair sees 1.501 V
+(signoff/pending, crossing_standby_ff_wcs). The earlier misses are closed: the cold
+crossings and tt overstressed the upper HBTs just after a 2 us supply ramp and at the
+enable edge of the sequence testbench while the ladder hold had not settled, which the
+compensated ladder mends, and the bias cell's pd inverter saw 1.69 to 1.73 V when vcc
+fell under vdig at 1.32 V, which the clamp on its cascode gate line mends. No X4 run
+stopped on 'timestep too small', and the tia testbench found a sound operating point at
+every crossing.
 
 ## CPU time
 
@@ -454,8 +448,7 @@ starting guess for Newton, from a supply ramp at tt.
   pd state, and vdig then draws only leakage. vcc rising with vdig at 0 V is not simulated.
 - The five vcc pins are tied together outside the block and decoupled there.
 - pd is a 1.2 V CMOS input, high for standby. The LO must be off in standby.
-- Only 2 us and 200 us supply ramps have been simulated. The 200 us ramp ends biased
-  with every device inside its ratings at slow, fast and ss at 85 C (run X2). The
-  2 us ramp overstresses the upper HBTs at slow, at tt and at every cold crossing
-  (signoff/pending), so supplies should ramp slowly, and the receiver should be kept in
-  standby for a while after a fast ramp.
+- Only 2 us and 200 us supply ramps have been simulated. Both end biased with every
+  device inside its ratings at tt, slow and fast, the 2 us ramp at every crossing too
+  and the 200 us ramp at ss and 85 C (run X4). Faster ramps are outside what has been
+  shown.

@@ -22,9 +22,11 @@ Note that `signoff sim` runs a testbench at every temperature that one of its ro
 
 ## Results
 
-The table of every crossing, with each figure, the command and the run that made it, is in the README, section Crossings. The runs are named there: X0 at commit b83455b, X1 at commit 53ea0e8 and X2 at commit 06743f9.
+The table of every crossing, with each figure, the command and the run that made it, is in the README, section Crossings. The runs are named there: X0 at commit b83455b for the core, and X4 on the working tree of the commit that brings the compensated hold ladder for every other testbench. Runs X1 at commit 53ea0e8, X2 at commit 06743f9 and X3 (the TIA with shared injection analyses) are described below where their misses led to a change; their figures are no longer in the table.
 
 ## What the misses are
+
+In run X4 one row misses: as pd rises into standby at ff with worst-case passives, 1.89 V, -20 C and vdig 1.08 V, the TIA error pair xq5 sees 1.501 V from collector to emitter (1.499 V at vdig 1.32 V, 1.469 V at 85 C). Every ramp and sequence row holds at every crossing, the bias cell's pd inverter stays at 1.46 V when vcc falls under vdig at 1.32 V, no run stops on 'timestep too small', and the TIA testbench finds a sound operating point at every crossing, fast_low at vdig 1.32 V and -20 C included. The fixes are in doc/notes: 'Enable after a fast supply ramp' (the compensated ladder), 'The bias cell's cascode gates when vcc falls' and 'The hold capacitor and the ramp operating point'. What follows describes the earlier runs.
 
 This section describes run X0; the misses of run X1 fall in the same three places, with the TIA error pair added at tt and at the cold crossings after the TIA's input holds moved to vref (see the note on enabling after a fast supply ramp). Most misses are device voltages at the cold crossings and at vdig 1.32 V. To find the devices, we reran the runs in question from the decks that signoff wrote, dumped every probed node and compared the terminal pairs of each device. The devices were found in the runs at vdig 1.32 V and, for ff_wcs_hot, at 1.08 V as well. The misses come from three places.
 
@@ -38,6 +40,8 @@ In run X0 the TIA stopped working at slow with vdig 1.32 V at 85 C, although its
 
 ## 'timestep too small'
 
+No X4 run stopped. This section describes the earlier runs, whose stops moved from crossing to crossing with small changes to the netlist; in a scratch run before the bias cell's pk clamp, the sequence run at ff with worst-case passives, 1.89 V, 85 C and vdig 1.32 V stopped at 16.97 us on xqerr_n while vcc fell, and ran through with a 2 ns maximum step (VCE 1.353 V, MOS 1.541 V).
+
 This section describes run X0. In run X1 only the power run at ff, best-case passives, 1.71 V, -20 C and vdig 1.32 V still stopped, at the same instant on xqerr_n. The run at ss, 1.71 V and 85 C that stopped on the TIA's xq6 in an earlier review did not stop at this commit. The slow ramp at slow_hot ran to the end with no NaN message. The same failure stopped three other runs. We reran each of them from the deck that signoff wrote, changing one thing at a time.
 
 - sequence, fast at vdig 1.08 V, stops at 17.24 us on xtia.xamp.xqerr_n while vcc falls. It runs through with self-heating off on that device (`selft=0`), with self-heating off on every HBT, and with a 1 ns maximum step. With method=trap it stops at 17.25 us.
@@ -50,7 +54,7 @@ These are solver failures, not the circuit. At the failing instant xqerr_n carri
 
 benches/ramp_slow.sp is the power testbench with vcc and vdig ramped together over 200 us with pd low, and with its windows moved to follow the ramp. The biased state is read 6 us after the ramp ends and compared with the state after pd falls again (start-up). The device voltages are taken over the ramp and until pd rises (ramp VCE and ramp MOS), then in standby and through enable. The deck also prints when the largest ramp voltages occur (vce_ramp_us, mos_ramp_us). `make ramp-slow` runs it at slow, fast and slow_hot against the rows in crossings/crossings.toml.
 
-All three corners end in the biased state with every device inside its ratings. At slow the largest VCE falls from 1.66 V with the 2 us ramp (a pending row) to 1.37 V with 200 us, so the slow end of the range is safe at these corners. The README no longer says that any ramp of 2 us or longer is safe: only 2 us and 200 us have been simulated, and the 2 us ramp is itself over the VCE rating at slow, at tt and at every -20 C crossing above. The figures above are from run X0; run X2, after the TIA's input holds moved to vref, ends biased and inside every rating at the same three corners as well (largest ramp VCE 1.368 V at slow).
+All three corners end in the biased state with every device inside its ratings (run X4: largest ramp VCE 1.136 V at slow_hot, ramp MOS 1.485 V at fast). Before the compensated ladder, the largest VCE at slow fell from 1.66 V with the 2 us ramp to 1.37 V with 200 us (runs X0 and X2). Only 2 us and 200 us ramps have been simulated; since the compensated ladder both meet every rating at the CI corners and the 2 us ramp at every crossing above, and the README's integration rules say so and no more.
 
 ## CPU time
 

@@ -4,7 +4,7 @@ The TIA crossings at 85 C with vdig 1.08 V (tt, fast_low and ff_wcs_hot) printed
 
 The two operating points were compared node by node (`print all` after each `op`): no node differed by more than 16 uV. `show all` then compared every device. The currents, gm, go and capacitances of every npn13G2 agreed, but gpi and gmu of every npn13G2 in the circuit were 88 times larger after the 1 ns ramp. For the TIA's input pair that is a small-signal beta of 8 against a large-signal beta of 561. The ac runs therefore linearized a circuit that does not exist. The factor is the same for every device, so it is a state of the simulator left by the route to the operating point, not a second state of the circuit. The route is: Newton, gmin stepping and source stepping fail, then the ramp succeeds; with gmin and source stepping turned off the ramp itself failed.
 
-Since the node voltages cannot show it, the tia and lna testbenches now check a small-signal parameter against a large-signal one on the operating point of each analysis: gpi times VT over the base current of the TIA input pair (both copies) and of the LNA's Q1. It is 1 to 2 when sound and was 64 in the failing run. Outside 0.5 to 4 the analysis is repeated after a ramp with the next step (1, 2 then 0.5 ns for the TIA; 2, 1 then 0.5 ns for the LNA), and if no step gives a sound point the testbench prints no figure and fails. The chain and power testbenches are transients, which re-evaluate every device at each step, so this state cannot reach their figures.
+Since the node voltages cannot show it, the tia and lna testbenches now check a small-signal parameter against a large-signal one on the operating point of each analysis: gpi times VT over the base current of the TIA input pair (both copies) and of the LNA's Q1. It is 1 to 2 when sound and was 64 in the failing run. Outside 0.5 to 4 the analysis is repeated after a ramp with the next step (4, 3, 1, 0.5 then 0.25 ns for the TIA since the hold capacitor and the bias cell's pk clamp went in, when single ramps at the six CI runs were sound with 4 and 3 ns everywhere and 2 ns stopped the run at fast and 85 C; 2, 1, 0.5, 4 then 0.25 ns for the LNA), and if no step gives a sound point the testbench prints no figure and fails. The chain and power testbenches are transients, which re-evaluate every device at each step, so this state cannot reach their figures.
 
 Figures of the TIA testbench taken before this check may rest on the bad state. At the tt corner at 85 C the common-mode phase margin was 76.7 degrees after a 2 ns ramp and 86.3 degrees after a 1 ns ramp on the same cells; the checked testbench settles which of the two is sound.
 
