@@ -164,8 +164,8 @@ from the work that closed that review, and RB9 and RB10 from the crossings. The 
      - The model showed otherwise: the conversion stage sets the IIP3, and
        cutting the TIA's feedback resistor by 30% cost 3.2 dB of gain and
        left the stage's input IP3 unchanged, so the compression is in the
-       mixer. No change; the model's IIP3 is -29.2 dBm at tt and -30.4 dBm
-       at slow (CI run K), and the two-tone chain with the extracted core
+       mixer. No change; the model's IIP3 is -29.7 dBm at tt and -30.4 dBm
+       at slow (CI run O), and the two-tone chain with the extracted core
        gives -31.0 dBm at tt (doc/two_tone_tt.txt) (doc/notes, 'Input IP3
        set in the mixer, not by the IF swing').
      - model_iip3 (stretch) at every corner, and `make iip3-check`
@@ -211,7 +211,7 @@ from the work that closed that review, and RB9 and RB10 from the crossings. The 
        through 10 kohm, with the LNA cascode base's and the LO follower
        bias's filter capacitors split three to one between vcc and ground.
        Ramp VCE 1.34 V and ramp MOS 1.52 V at worst over the CI corners
-       (doc/notes, 'Enable after a fast supply ramp').
+       in CI run O (doc/notes, 'Enable after a fast supply ramp').
      - hbt_vce_ramp, mos_voltage_ramp, hbt_vce_sequence and
        mos_voltage_sequence at every CI corner, and the power and sequence
        crossings (README, Crossings)
@@ -221,6 +221,6 @@ from the work that closed that review, and RB9 and RB10 from the crossings. The 
        inverter sees 1.69 to 1.73 V.
      - moderate
      - An NMOS with its gate at ground holds pk a threshold under ground:
-       1.46 V at the same crossings (doc/notes, 'The bias cell's cascode
-       gates when vcc falls').
+       1.46 V at the same crossings in run X4 (doc/notes, 'The bias cell's
+       cascode gates when vcc falls').
      - mos_voltage_sequence, and the sequence crossings at vdig 1.32 V

@@ -54,11 +54,10 @@ fast corner and 85 C (doc/notes, 'TIA common-mode loop through the hold').
 
 ## Results
 
-Every figure below is from run K, the CI run (`bash .ci/run`, which calls
+Every figure below is from run O, the CI run (`bash .ci/run`, which calls
 `signoff run signoff/mixer_core.toml` and `signoff run signoff/rx.toml`) in a fresh clone
-of commit 0fcef12 on 2026-12-21, on this 8-core machine with nothing else running. Run J,
-the CI run of commit 7e566a0 (the same cells and testbenches, without the model), gave
-the same figure in every row that both ran. All
+of commit fb57c9a on 2026-12-21, on this 8-core machine with nothing else running. Both
+configurations ended in SIGNOFF PASS. All
 blocks are simulated from their SPICE netlists, with the drawn mixer core extracted
 (capacitance only) in every testbench that holds it; signoff's status words "on the
 schematic" refer to the blocks that are not drawn. Worst is the worst value over the
@@ -67,53 +66,54 @@ The rows down to model_rx_nf are the specification's, the rest the project's own
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| conversion_gain | at least 30 dB | 38.967 dB | slow | 38.967 to 41.062 | met |
+| conversion_gain | at least 30 dB | 38.967 dB | slow | 38.967 to 41.06 | met |
 | conversion_gain_typical | at least 30 dB | 40.418 dB | tt | 40.418 to 40.418 | met |
-| lo_rejection | at least 25 dB | 86.322 dB | slow | 86.322 to 89.538 | met |
-| lo_rejection_mismatch | at least 25 dB | 38.384 dB | tt sample 4 | 38.384 to 55.096 | met |
-| lna_noise_figure | at most 5.5 dB | 3.5496 dB | slow temp=85 | 1.7046 to 3.5496 | met |
-| input_match | at most -8 dB | -14.07 dB | slow temp=85 | -30.739 to -14.07 | met |
-| total_power | at most 24 mW | 19.803 mW | tt | 19.803 to 19.803 | met |
-| standby_current | at most 1 uA | 0.45114 uA | fast | 0.10057 to 0.45114 | met |
-| bias_settling | at most 1 us | 0.60396 us | slow | 0.26606 to 0.60396 | met |
+| lo_rejection | at least 25 dB | 85.175 dB | slow | 85.175 to 89.579 | met |
+| lo_rejection_mismatch | at least 25 dB | 41.795 dB | tt sample 8 | 41.795 to 65.229 | met |
+| lna_noise_figure | at most 5.5 dB | 3.5548 dB | slow temp=85 | 1.7046 to 3.5548 | met |
+| input_match | at most -8 dB | -14.134 dB | slow temp=85 | -30.924 to -14.134 | met |
+| total_power | at most 24 mW | 19.804 mW | tt | 19.804 to 19.804 | met |
+| standby_current | at most 1 uA | 0.40168 uA | fast | 0.080685 to 0.40168 | met |
+| bias_settling | at most 1 us | 0.61232 us | slow | 0.27639 to 0.61232 | met |
 | bias_startup | at least 0.98, at most 1.02  | 0.99996 | slow | 0.99996 to 1 | met |
-| hbt_vce_active | at most 1.5 V | 1.3489 V | slow | 1.2742 to 1.3489 | met |
-| hbt_vce_standby | at most 1.5 V | 1.4955 V | fast | 1.3346 to 1.4955 | met |
-| tia_dm_phase_margin | at least 45 deg | 87.335 deg | fast temp=-20 | 87.335 to 91.265 | met |
-| tia_cm_phase_margin | at least 45 deg | 67.518 deg | fast temp=-20 | 67.518 to 86.834 | met |
-| model_agreement | at most 1.5 dB | 0.45043 dB | tt | 0.044096 to 0.45043 | met |
-| model_iip3 | at least -30 dBm | -30.414 dBm | slow | -30.414 to -29.179 | missed at slow (stretch, gates nothing) |
-| model_rx_nf | at most 12 dB | 4.7404 dB | fast | 4.5122 to 4.7404 | met (stretch) |
+| hbt_vce_active | at most 1.5 V | 1.3489 V | slow | 1.2741 to 1.3489 | met |
+| hbt_vce_standby | at most 1.5 V | 1.4338 V | fast | 1.3118 to 1.4338 | met |
+| tia_dm_phase_margin | at least 45 deg | 87.377 deg | fast temp=-20 | 87.377 to 94.113 | met |
+| tia_cm_phase_margin | at least 45 deg | 67.222 deg | fast temp=85 | 67.222 to 118.87 | met |
+| model_agreement | at most 1.5 dB | 0.072028 dB | tt | 0.049318 to 0.072028 | met |
+| model_iip3 | at least -30 dBm | -30.426 dBm | slow | -30.426 to -29.565 | missed at slow (stretch, gates nothing) |
+| model_rx_nf | at most 12 dB | 4.4714 dB | fast | 3.7868 to 4.4714 | met (stretch) |
 | hbt_vce_active_cold | at most 1.5 V | 1.2909 V | fast temp=-20 | 1.2909 to 1.2909 | met |
-| lo_rejection_mismatch_corners | at least 25 dB | 33.974 dB | fast sample 4 | 33.974 to 63.879 | met |
+| lo_rejection_mismatch_corners | at least 25 dB | 37.157 dB | fast sample 4 | 37.157 to 68.971 | met |
 | mos_voltage_active | at most 1.65 V | 1.4777 V | fast | 1.1122 to 1.4777 | met |
-| mos_voltage_standby | at most 1.65 V | 1.518 V | fast | 1.389 to 1.518 | met |
-| transconductor_vce | at least 0.4 V | 0.51815 V | slow | 0.51815 to 0.83982 | met |
-| lo_amplitude | at least 0.12 V | 0.14267 V | fast | 0.14267 to 0.14656 | met |
-| hbt_vce_ramp | at most 1.5 V | 1.5757 V | slow | 1.4207 to 1.5757 | missed, pending |
-| mos_voltage_ramp | at most 1.65 V | 1.6653 V | slow | 1.4563 to 1.6653 | missed, pending |
-| vdig_current_vcc_off | at most 1 uA | 0.012682 uA | fast | 0.00015855 to 0.012682 | met |
-| hbt_vce_sequence | at most 1.5 V | 1.5755 V | slow | 1.3683 to 1.5755 | missed, pending |
-| mos_voltage_sequence | at most 1.65 V | 1.6651 V | slow | 1.5805 to 1.6651 | missed, pending |
-| hbt_vce_standby_cold | at most 1.5 V | 1.4946 V | fast temp=-20 | 1.4946 to 1.4946 | met |
+| mos_voltage_standby | at most 1.65 V | 1.5178 V | fast | 1.3872 to 1.5178 | met |
+| transconductor_vce | at least 0.4 V | 0.51629 V | slow | 0.51629 to 0.83921 | met |
+| lo_amplitude | at least 0.12 V | 0.14267 V | fast | 0.14267 to 0.14652 | met |
+| hbt_vce_ramp | at most 1.5 V | 1.3429 V | fast | 1.2904 to 1.3429 | met |
+| mos_voltage_ramp | at most 1.65 V | 1.5181 V | fast | 1.3162 to 1.5181 | met |
+| vdig_current_vcc_off | at most 1 uA | 0.012682 uA | fast | 0.00020538 to 0.012682 | met |
+| hbt_vce_sequence | at most 1.5 V | 1.3429 V | fast | 1.2941 to 1.3429 | met |
+| mos_voltage_sequence | at most 1.65 V | 1.5306 V | fast | 1.316 to 1.5306 | met |
+| hbt_vce_standby_cold | at most 1.5 V | 1.4774 V | fast temp=-20 | 1.4774 to 1.4774 | met |
 
-Over the eight fixed-seed mismatch samples, conversion gain was 38.91 to 41.06 dB at tt,
-37.15 to 39.77 dB at slow and 39.69 to 41.67 dB at fast, and the rejection 38.4 to 55.1 dB
-at tt, 37.5 to 63.9 dB at slow and 34.0 to 51.8 dB at fast (runs J and K). The
-nominal rejection at every corner, 86 to 90 dB, is the floor of a symmetric netlist and
-shows nothing about the trap or the high-pass; the mismatch rows are the ones that can
-fail. The IF output's differential DC offset, taken over the image tone's IF period, was
--1.89 mV at tt, -7.34 mV at slow and +4.38 mV at fast without mismatch, and over the
-samples -19.5 to +12.9 mV at tt, -17.7 to -5.3 mV at slow and -25.8 to +29.3 mV at fast
-(runs J and K, chain.if_offset_mv). Power was 19.80 mW at tt, the corner its limit applies to,
-13.96 mW at slow and 28.78 mW at fast. The planted start-up fault
-(tests/faults/startup_off.patch, the start-up device's gate tied to ground) was caught by
-bias_startup in run K: at two of the three corners the power testbench saw a dead core
-and printed no start-up ratio. The planted LNA fault (tests/faults/lna_degeneration.patch,
-section Model) was caught by input_match in the same run. The planted layout fault
-(tests/faults/layout_if_riser.patch) was caught by LVS in the mixer_core sign-off of run K,
-which ended in SIGNOFF PASS; the receiver's ended in SIGNOFF OPEN, every failed row being
-on signoff/pending.
+Over the eight fixed-seed mismatch samples, conversion gain was 38.72 to 42.17 dB at tt,
+36.41 to 41.27 dB at slow and 39.86 to 42.23 dB at fast, and the rejection 41.8 to 65.2 dB
+at tt, 39.0 to 69.0 dB at slow and 37.2 to 54.9 dB at fast (run O). The samples differ
+from those of run K although the seeds are the same, because the new devices of this
+commit (the hold capacitor and its resistor, the split capacitors and the bias cell's pk
+clamp) change the sequence of mismatch draws. The nominal rejection at every corner, 85 to
+90 dB, is the floor of a symmetric netlist and shows nothing about the trap or the
+high-pass; the mismatch rows are the ones that can fail. The IF output's differential DC
+offset, taken over the image tone's IF period, was -1.89 mV at tt, -7.34 mV at slow and
++4.38 mV at fast without mismatch, and over the samples -18.7 to +33.3 mV at tt, -21.2 to
++21.7 mV at slow and -24.2 to +56.5 mV at fast (run O, chain.if_offset_mv). Power was
+19.80 mW at tt, the corner its limit applies to, 13.96 mW at slow and 28.77 mW at fast.
+The planted start-up fault (tests/faults/startup_off.patch, the start-up device's gate
+tied to ground) was caught by bias_startup in run O: at two of the three corners the power
+testbench saw a dead core and printed no start-up ratio. The planted LNA fault
+(tests/faults/lna_degeneration.patch, section Model) was caught by input_match in the
+same run (-1.88 dB at worst). The planted layout fault (tests/faults/layout_if_riser.patch)
+was caught in the mixer_core sign-off of the same run.
 
 The chain, lna and tia testbenches fall back on a supply-ramp transient (ngspice's optran)
 where Newton and the stepping fail, which signoff notes. Every chain run checks that the
@@ -223,8 +223,16 @@ every crossing.
 | lna | 45 s a run | user time of `signoff sim signoff/rx.toml lna --corner tt` (-20 and 85 C, 90 s together) at commit 5a69353 | 6 |
 | power | about 21 s a run | user time of `signoff sim signoff/rx.toml power` (4 runs, 85 s) at commit 53ea0e8 | 4, and 3 for the planted fault |
 | sequence | about 20 s a run | user time of `signoff sim signoff/rx.toml sequence` (3 runs, 61 s) at commit 53ea0e8 | 3 |
-| model | 430 to 750 s a corner: LNA 33 to 78 s, conversion stage 266 to 441 s, the chain's wanted tone 135 to 234 s | wall time of the model runs in run K (tt 624 s, slow 753 s, fast 434 s) with eight simulations running | 3 |
-| tia | about 150 s a run, more when a ramp must be repeated | user time of a scratch copy of the tt, 85 C deck with the loops sharing their analyses (152 s, against 287 s with four loop analyses); in run J the tia runs took 133 to 247 s of wall time | 6 |
+| model | 430 to 750 s a corner: LNA 33 to 78 s, conversion stage 266 to 441 s, the chain's wanted tone 135 to 234 s | wall time of the model runs in run K (tt 624 s, slow 753 s, fast 434 s) with eight simulations running; 491 s, 712 s and 534 s in run O | 3 |
+| tia | about 100 s a run | user time of `signoff sim signoff/rx.toml tia --corner tt -j 1` (-20 and 85 C, 202 s together) at commit fb57c9a; in run O the six tia runs took 79 to 117 s of wall time each (572 s together, against 1087 s in run J), because the 4 ns first ramp step now gives a sound operating point at once | 6 |
+
+Run O, `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit fb57c9a with
+nothing else running, took 30 min 20 s of wall time and ended green, 20 s over the budget
+on this machine, so ci_budget stays on signoff/pending (its user CPU time was not
+recorded). The chain's 28 runs took 10100 s of wall time together (244 to 531 s each), the
+model 1737 s and the tia 572 s; the rx sign-off's spec step took 1724 s. The CI run that
+landed commit b1ac9e3 took 1531 s (25 min 31 s) on CI's machine, where run N of the same
+commit took 31 min 7 s here.
 
 Run K, `bash .ci/run` in a fresh clone of commit 0fcef12 with nothing else running, took
 34 min 39 s of wall time and 240 min 50 s of user CPU time and ended green, so CI misses
@@ -350,32 +358,35 @@ signoff/rx.toml) runs the two block decks and benches/model_chain.sp, the chain'
 tone alone, through the corner's header and netlist, so every parameter comes from the
 same corner and the extracted core, and it fails when a deck or a figure fails. It
 prints cg_error_db against that chain run, iip3_dbm and nf_db, with the stage figures
-beside them. A corner took 7 to 13 minutes in run K, most of it in the conversion stage's
+beside them. A corner took 8 to 12 minutes in run O, most of it in the conversion stage's
 transient (section CPU time).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| conversion gain, model | 40.02 dB | 39.05 dB | 41.16 dB | K |
-| conversion gain, chain's wanted tone | 40.47 dB | 39.00 dB | 41.10 dB | K |
-| model_agreement (at most 1.5 dB) | 0.45 dB | 0.04 dB | 0.06 dB | K |
-| LNA voltage gain into the stage, model / chain | 20.72 / 21.20 dB | 20.30 / 20.25 dB | 21.96 / 21.93 dB | K |
-| stage gain | 19.30 dB | 18.75 dB | 19.21 dB | K |
-| LNA noise figure, 50 ohm two-port | 2.47 dB | 2.59 dB | 2.34 dB | K |
-| model_rx_nf, estimate (at most 12 dB, stretch) | 4.57 dB | 4.51 dB | 4.74 dB | K |
-| model_iip3 (at least -30 dBm, stretch) | -29.2 dBm | -30.4 dBm | -29.6 dBm | K |
+| conversion gain, model | 40.54 dB | 39.05 dB | 41.16 dB | O |
+| conversion gain, chain's wanted tone | 40.47 dB | 39.00 dB | 41.10 dB | O |
+| model_agreement (at most 1.5 dB) | 0.07 dB | 0.05 dB | 0.06 dB | O |
+| LNA voltage gain into the stage, model / chain | 21.24 / 21.20 dB | 20.30 / 20.25 dB | 21.96 / 21.93 dB | O |
+| stage gain | 19.30 dB | 18.75 dB | 19.21 dB | O |
+| LNA noise figure, 50 ohm two-port | 2.40 dB | 2.59 dB | 2.34 dB | O |
+| stage noise figure, DSB | 10.46 dB | 10.59 dB | 13.43 dB | O |
+| model_rx_nf, estimate (at most 12 dB, stretch) | 3.79 dB | 4.27 dB | 4.47 dB | O |
+| model_iip3 (at least -30 dBm, stretch) | -29.7 dBm | -30.4 dBm | -29.6 dBm | O |
 
-Run K is the CI run of commit 0fcef12 (section Results), and `signoff sim signoff/rx.toml
-model` at each corner on the same files gave the same figures. The model's IIP3 misses its
+Run O is the CI run of commit fb57c9a (section Results). In run K (commit 0fcef12) the
+model's LNA at tt gave 20.72 dB against the chain's 21.20 dB, so model_agreement was
+0.45 dB there and the model's IIP3 read 0.5 dB higher (-29.2 dBm); in run O the two LNA
+figures agree within 0.04 dB at every corner. Why run K's LNA figure at tt differed was not found; a scratch run without the hold capacitor gives the same 21.24 dB. The receiver noise estimate is 0.3 to 0.8 dB lower than in run K, and that is the hold capacitor: it shunts the ladder's and the hold resistors' noise, which reached the stage through the bases on the hold. At tt the stage's noise figure is 10.46 dB with it and 12.12 dB in a scratch run of the model with it removed (receiver 3.79 against 4.35 dB). The model's IIP3 misses its
 goal at slow, and a two-tone run of the chain at tt (`make iip3-check`,
-doc/two_tone_tt.txt) gives -31.0 dBm against the model's -29.2 dBm, so the model reads
-1.8 dB high there. The conversion stage sets the IIP3, and its compression sits in the
-mixer, not in the IF swing (doc/notes, 'Input IP3 set in the mixer, not by the IF
-swing'). The planted LNA fault
+doc/two_tone_tt.txt, at an earlier commit whose chain gave the same figures at tt as run
+O) gives -31.0 dBm against the model's -29.7 dBm, so the model reads 1.3 dB high there.
+The conversion stage sets the IIP3, and its compression sits in the mixer, not in the IF
+swing (doc/notes, 'Input IP3 set in the mixer, not by the IF swing'). The planted LNA fault
 (tests/faults/lna_degeneration.patch, the degeneration coil entered as 1.1 instead of
-0.11 nH) moves the model at tt from 40.02 to 27.21 dB of conversion gain, its S11 from
--31.7 to -2.5 dB and its noise figure from 4.6 to 11.6 dB, while the model still agrees
-with the chain's 27.50 dB within 0.3 dB (scratch runs at tt with the patch applied). In
-CI the fault is caught by input_match (run K); the LNA testbench reads -2.4 dB at tt.
+0.11 nH) moved the model at tt from 40.02 to 27.21 dB of conversion gain, its S11 from
+-31.7 to -2.5 dB and its noise figure from 4.6 to 11.6 dB, while the model still agreed
+with the chain's 27.50 dB within 0.3 dB (scratch runs at tt with the patch applied, on
+the cells of run K). In CI the fault is caught by input_match (run O, -1.88 dB at worst).
 
 The model's tests (tests/test_model.py) check Friis and the IIP3 cascade in both orders,
 the IIP3 of a known cubic through the bench's own phasor, the two-port of a shunt resistor

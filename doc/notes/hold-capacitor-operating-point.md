@@ -16,3 +16,5 @@ Tried on a scratch copy of the failing tia deck (first analysis, 1 ns ramp):
 So the capacitor itself, not the MIM model, drives the ramp into the failure: it couples each step of the ramp straight into the hold ladder and the bases on the hold. With 10 kohm in series the hold still follows vcc through a 2 us ramp (240 ns time constant), and the resistor also bounds the surge into the ladder's diodes at a real supply edge, so it stays in the cell. At tt, slow and fast the lna and tia testbenches then found sound operating points at both temperatures, and the power and sequence figures moved by at most 35 mV (hbt_vce_standby at fast, 1.399 V without the resistor and 1.434 V with it).
 
 That the order of two capacitor lines decided the lna testbench shows how close these ramps run to the simulator's edge. The testbenches' checks (the bias current and gpi against ib/VT) remain what stands between such a state and a figure.
+
+The capacitor also lowered the conversion stage's noise. The hold's ladder and hold resistors are a high-impedance noise source on the bases of the bias cell's cascode and the mixer's clamp; with 24 pF to vcc on it, the model's stage noise figure at tt is 10.46 dB (CI run O) against 12.12 dB in a scratch run of the model with the capacitor and its resistor removed, and the receiver's estimate 3.79 against 4.35 dB.
