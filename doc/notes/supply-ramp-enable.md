@@ -9,7 +9,7 @@ Four attempts, all in the power testbench at slow (ss, worst-case passives, 1.71
 | 1 (first circuits) | holds from vdig, bias starts during the ramp | 1.66 V, LO followers | 1.68 V, bleed PMOS |
 | 2 | holds from vdig switched off while vcc is down, npn mirrors in the TIA | 1.68 V, LO followers | 1.69 V, bleed PMOS |
 | 3 | holds from the vcc ladder, power-on standby of about 1 us, replica switch delayed 30 ns, 1 pF on vbias | 1.57 V, quad and LO followers | 1.67 V, bleed PMOS |
-| 4 | the ladder made a compensated divider: 24 pF from vcc to the hold through 10 kohm, and the filter capacitors of the LNA cascode base and the LO follower bias split three to one between vcc and ground | 1.34 V | 1.32 V |
+| 4 | the ladder made a compensated divider: 24 pF from vcc to the hold through 10 kohm, and the filter capacitors of the LNA cascode base and the LO follower bias split three to one between vcc and ground | 1.34 V (CI run O, commit fb57c9a) | 1.32 V (the same run) |
 
 Along the way we also tried a larger top diode in the ladder (faster settling but a higher standby hold, so the devices below it came too close to 1.5 V at 85 C), a longer power-on standby (the hold creeps too slowly for a few microseconds to matter in the cold), a 300 ohm resistor in the mixer sink cascode's collector (no change, because the peak comes before the current), no replica delay (worse ramp) and a slower bias core (worse everywhere). What would close it is a hold that settles quickly from below and still carries no standby current, or a soft start of the bias that lets the blocks' own bias generators lift their bases before the sinks pull the emitters down.
 
