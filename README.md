@@ -228,15 +228,18 @@ every crossing.
 
 Run O, `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit fb57c9a with
 nothing else running, took 30 min 20 s of wall time and ended green, 20 s over the budget
-on this machine, so ci_budget stays on signoff/pending (its user CPU time was not
-recorded). The chain's 28 runs took 10100 s of wall time together (244 to 531 s each), the
+(its user CPU time was not recorded). Run P, the same command on commit 4cc7d8e (the same
+cells and testbenches, with the documents of run O), took 27 min 33 s of wall time and
+196 min 26 s of user CPU time, ended green with both configurations in SIGNOFF PASS and
+gave the same figure in every row. The budget is met in run P, with under 3 minutes to
+spare and a run-to-run spread on this machine of the same size. The chain's 28 runs took 10100 s of wall time together (244 to 531 s each), the
 model 1737 s and the tia 572 s; the rx sign-off's spec step took 1724 s. The CI run that
 landed commit b1ac9e3 took 1531 s (25 min 31 s) on CI's machine, where run N of the same
 commit took 31 min 7 s here.
 
 Run K, `bash .ci/run` in a fresh clone of commit 0fcef12 with nothing else running, took
-34 min 39 s of wall time and 240 min 50 s of user CPU time and ended green, so CI misses
-the 30-minute budget again, and ci_budget is back on signoff/pending. The model added
+34 min 39 s of wall time and 240 min 50 s of user CPU time and ended green, missing the
+30-minute budget, which then stood on signoff/pending until run P. The model added
 1813 s of run time (its three corners took 624, 753 and 434 s), but the chain's 28 runs
 also took 10873 s together against 8957 s in run J with the same decks, and the short
 sequence runs 28 to 30 s against 18 to 20 s, so the same work ran slower than in run J. Run J, the CI run of commit 7e566a0 (before the model), took 24 min
