@@ -47,9 +47,12 @@ save v(rf_in) v(xdut.rf) i(vlna_pin)
 * gpi 88 times apart), so each analysis checks Q1's gpi against ib/VT on its own
 * operating point and repeats with the next ramp step when it is off.
 
+* ramp steps, in the order tried by both analyses below
+set ramp_steps = ( 2n 1n 0.5n 4n 0.25n )
+
 * input match and gain, 10 MHz steps from a 1 V source EMF
 set ok = 0
-foreach step 2n 1n 0.5n 4n 0.25n
+foreach step $ramp_steps
   if $ok = 0
     reset
     optran 1 1 1 $step 4u 2u
@@ -87,7 +90,7 @@ set gain_text = "$&gain_at"
 * .noise needs its vectors saved, so the save list above is widened first.
 save all
 set ok = 0
-foreach step 2n 1n 0.5n 4n 0.25n
+foreach step $ramp_steps
   if $ok = 0
     reset
     optran 1 1 1 $step 4u 2u

@@ -42,7 +42,8 @@ save in_a out_a in_b out_b vsa#branch vsb#branch emf_a
 * Each analysis starts from a reset and a supply ramp, as in the receiver testbenches,
 * and the small-signal ones check Q1's gpi against ib/VT on their operating point.
 * The noise analysis goes last, because it needs every vector saved.
-set steps = ( 2n 1n 0.5n 4n 0.25n )
+set ramp_steps = ( 2n 1n 0.5n 4n 0.25n )
+set steps = ( $ramp_steps )
 foreach analysis 1 3
   set ok = 0
   foreach step $steps
@@ -73,7 +74,7 @@ foreach analysis 1 3
     echo "error: analysis $analysis: no operating point with Q1's gpi within 0.5 to 4 times ib/VT"
     quit 1
   end
-  set steps = ( $good_step 2n 1n 0.5n 4n 0.25n )
+  set steps = ( $good_step $ramp_steps )
 
   setplot $op
   let ia = i(vsa)

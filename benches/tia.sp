@@ -97,7 +97,8 @@ save hold xbias.eb xbias.st vbias_pin#branch vopen_pin#branch vclosed_pin#branch
 * (README, TIA settings), for two ramps fewer.
 * The ramp that left a sound state leads the next analysis, because the same ramp
 * gives the same state (at tt and -20 C the 1 ns ramp gives gpi at 7 times ib/VT).
-set steps = ( 4n 3n 1n 0.5n 0.25n )
+set ramp_steps = ( 4n 3n 1n 0.5n 0.25n )
+set steps = ( $ramp_steps )
 foreach analysis 1 2 3
   set ok = 0
   foreach step $steps
@@ -143,7 +144,7 @@ foreach analysis 1 2 3
     echo "error: analysis $analysis: no operating point with the input pair's gpi within 0.5 to 4 times ib/VT"
     quit 1
   end
-  set steps = ( $good_step 4n 3n 1n 0.5n 0.25n )
+  set steps = ( $good_step $ramp_steps )
   if $analysis = 1
     set v_ac = $ac_plot
     set v_op = $op_plot
