@@ -205,7 +205,8 @@ from the work that closed that review, and RB9 and RB10 from the crossings. The 
        ramp it sat at 0.98 V at slow instead of about 1.14 V, with the LO
        follower bias, the mixer's vbias and the TIA's vref under it. At the
        enable edge the quad and the LO followers saw 1.58 V at slow and up
-       to 1.74 V at the cold crossings, and the bleed PMOS 1.67 V.
+       to 1.74 V at the cold crossings, and the bleed PMOS 1.67 V (power
+       and sequence testbenches, scratch runs on commit b1ac9e3).
      - serious
      - The ladder is a compensated divider: 24 pF from vcc to the hold
        through 10 kohm, with the LNA cascode base's and the LO follower

@@ -379,10 +379,10 @@ transient (section CPU time).
 Run O is the CI run of commit fb57c9a (section Results). In run K (commit 0fcef12) the
 model's LNA at tt gave 20.72 dB against the chain's 21.20 dB, so model_agreement was
 0.45 dB there and the model's IIP3 read 0.5 dB higher (-29.2 dBm); in run O the two LNA
-figures agree within 0.04 dB at every corner. Why run K's LNA figure at tt differed was not found; a scratch run without the hold capacitor gives the same 21.24 dB. The receiver noise estimate is 0.3 to 0.8 dB lower than in run K, and that is the hold capacitor: it shunts the ladder's and the hold resistors' noise, which reached the stage through the bases on the hold. At tt the stage's noise figure is 10.46 dB with it and 12.12 dB in a scratch run of the model with it removed (receiver 3.79 against 4.35 dB). The model's IIP3 misses its
+figures agree within 0.04 dB at every corner. Why run K's LNA figure at tt differed was not found; a scratch run of the model at tt on the files of commit fb57c9a with the hold capacitor and its resistor removed gives the same 21.24 dB. The receiver noise estimate is 0.3 to 0.8 dB lower than in run K, and that is the hold capacitor: it shunts the ladder's and the hold resistors' noise, which reached the stage through the bases on the hold. At tt the stage's noise figure is 10.46 dB with it and 12.12 dB in that scratch run (receiver 3.79 against 4.35 dB). The model's IIP3 misses its
 goal at slow, and a two-tone run of the chain at tt (`make iip3-check`,
-doc/two_tone_tt.txt, at an earlier commit whose chain gave the same figures at tt as run
-O) gives -31.0 dBm against the model's -29.7 dBm, so the model reads 1.3 dB high there.
+doc/two_tone_tt.txt, made on commit 4f626b9 with the model's files uncommitted, whose
+chain gave the same conversion gain and power at tt as run O) gives -31.0 dBm against the model's -29.7 dBm, so the model reads 1.3 dB high there.
 The conversion stage sets the IIP3, and its compression sits in the mixer, not in the IF
 swing (doc/notes, 'Input IP3 set in the mixer, not by the IF swing'). The planted LNA fault
 (tests/faults/lna_degeneration.patch, the degeneration coil entered as 1.1 instead of

@@ -70,8 +70,8 @@ Results).
 | LNA noise figure at 17.2 GHz | 2.09 dB (-20 C), 2.87 dB (85 C) | 3.55 dB (slow, 85 C) | at most 5.5 dB | block, .noise, O |
 | Receiver noise figure, DSB | 3.79 dB | 4.47 dB (fast) | at most 12 dB (goal) | model, estimate from .noise, O |
 | Input IP3 | -29.7 dBm | -30.4 dBm (slow) | at least -30 dBm (goal) | model, O |
-| Input IP3, two tones | -31.0 dBm | not run | | chain, `make iip3-check` (doc/two_tone_tt.txt), at an earlier commit with the same chain figures at tt |
-| Input 1 dB compression | about -40 dBm | not run | | chain, `make sweeps` (doc/sweeps_tt.csv), at an earlier commit with the same chain figures at tt |
+| Input IP3, two tones | -31.0 dBm | not run | | chain, `make iip3-check` (doc/two_tone_tt.txt), commit 4f626b9, whose chain gave run O's conversion gain and power at tt |
+| Input 1 dB compression | about -40 dBm | not run | | chain, `make sweeps` (doc/sweeps_tt.csv), commit 4f626b9, whose chain gave run O's conversion gain and power at tt |
 | Supply power | 19.80 mW | 28.77 mW (fast) | at most 24 mW at tt | chain, O |
 | Energy per bit at 10 Mbit/s | 1.98 nJ | 2.88 nJ (fast) | | from the power |
 | Standby current, all pins | 0.09 uA | 0.40 uA (fast) | at most 1 uA | block (power testbench), O |
@@ -128,8 +128,8 @@ in both, scratch runs at tt with the extracted core), so the compression is in t
 TIA's gain would buy no linearity. The two-tone check (`make iip3-check`, tones at 17.23
 and 17.25 GHz, product at 10 MHz, doc/two_tone_tt.txt) gives -31.0 dBm at tt with the
 product rising at 2.95 dB/dB between -55 and -50 dBm a tone, so the model reads 1.3 dB
-high. The two-tone check ran at an earlier commit whose chain gave the same figures at tt
-as run O. Two-tone levels of -40 dBm a tone and above are already in compression.
+high. The two-tone check ran on commit 4f626b9, whose chain gave the same conversion gain and
+power at tt as run O. Two-tone levels of -40 dBm a tone and above are already in compression.
 
 ## Standby and enable
 
