@@ -6,8 +6,8 @@ vvdig vdig 0 {vdig}
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
 vbias_pin vcc vcc_bias 0
-xhold vcc_bias 0 vdig pd vdig_on pd_core hold standby_hold
-xbias vcc_bias 0 vdig_on hold pd_core ib_lna ib_lo ib_mix ib_tia ptat_bias
+xhold vcc_bias 0 vdig pd vdig_on pd_core hold mid standby_hold
+xbias vcc_bias 0 vdig_on hold mid pd_core ib_lna ib_lo ib_mix ib_tia ptat_bias
 
 * the LNA loads its bias output as in the receiver, its own output on its tank
 rlna_in lna_in 0 50

@@ -5,8 +5,8 @@ vvcc vcc 0 {vdd}
 vvdig vdig 0 {vdig}
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
-xhold vcc 0 vdig pd vdig_on pd_core hold standby_hold
-xbias vcc 0 vdig_on hold pd_core ib_a ib_b ib_c ib_d ptat_bias
+xhold vcc 0 vdig pd vdig_on pd_core hold mid standby_hold
+xbias vcc 0 vdig_on hold mid pd_core ib_a ib_b ib_c ib_d ptat_bias
 
 * copy a: source at the input, output open
 * The source is 50 ohm and noiseless, so the noise figure is taken against 290 K. In

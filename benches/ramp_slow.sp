@@ -35,21 +35,21 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 * probes begin: netlist-save
 .save v(if_n) v(if_p) v(pd) v(vcc_bias) v(vcc_lna) v(vcc_lo) v(vcc_mix) v(vcc_tia) v(vdig)
 + v(xdut.hold) v(xdut.ib_lna) v(xdut.ib_lo) v(xdut.ib_mix) v(xdut.ib_tia) v(xdut.lob_n)
-+ v(xdut.lob_p) v(xdut.pd_core) v(xdut.quad_n) v(xdut.quad_p) v(xdut.rf) v(xdut.vdig_on)
++ v(xdut.lob_p) v(xdut.mid) v(xdut.pd_core) v(xdut.quad_n) v(xdut.quad_p) v(xdut.rf) v(xdut.vdig_on)
 + v(xdut.xbias.ca) v(xdut.xbias.eb) v(xdut.xbias.ed) v(xdut.xbias.na) v(xdut.xbias.nb)
 + v(xdut.xbias.no1) v(xdut.xbias.no2) v(xdut.xbias.no3) v(xdut.xbias.no4) v(xdut.xbias.ns)
 + v(xdut.xbias.pdb) v(xdut.xbias.pdd) v(xdut.xbias.pg) v(xdut.xbias.pk) v(xdut.xbias.pkl)
 + v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias) v(xdut.xcore.xmix_bleed)
 + v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm) v(xdut.xcore.xmix_eref) v(xdut.xcore.xmix_esink)
 + v(xdut.xcore.xmix_pgate) v(xdut.xcore.xmix_rsw) v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x)
-+ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d1) v(xdut.xhold.d2) v(xdut.xhold.det) v(xdut.xhold.en)
-+ v(xdut.xhold.nand) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xlna.b2) v(xdut.xlna.c1)
-+ v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1) v(xdut.xlna.p1)
-+ v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2) v(xdut.xlo.ecs_n)
-+ v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2) v(xdut.xlo.pgate)
-+ v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode)
-+ v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p) v(xdut.xtia.xamp.eib)
-+ v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p)
++ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d2) v(xdut.xhold.en) v(xdut.xhold.lost) v(xdut.xhold.lostb)
++ v(xdut.xhold.nand) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.swm) v(xdut.xlna.b2)
++ v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1)
++ v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2)
++ v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2)
++ v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode)
++ v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p)
++ v(xdut.xtia.xamp.eib) v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p)
 + v(xdut.xtia.xamp.etail) v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror)
 + v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
 * probes end
@@ -96,12 +96,6 @@ meas tran gm_vce avg gm_vce_t from=214.8u to=215u
 * largest npn13G2 VCE
 * probes begin: hbt
 let vce = 0 * time
-let vce = mx(vce, abs(v(vcc_bias)-v(xdut.hold)))
-let vce = mx(vce, abs(v(xdut.hold)-v(xdut.xhold.d1)))
-let vce = mx(vce, abs(v(xdut.xhold.d1)-v(xdut.xhold.d2)))
-let vce = mx(vce, abs(v(xdut.xhold.d2)))
-let vce = mx(vce, abs(v(vcc_bias)-v(xdut.xhold.det)))
-let vce = mx(vce, abs(v(xdut.xhold.det)-v(vcc_bias)))
 let vce = mx(vce, abs(v(xdut.xbias.pg)-v(xdut.xbias.ed)))
 let vce = mx(vce, abs(v(xdut.xbias.ca)))
 let vce = mx(vce, abs(v(xdut.xbias.vb)-v(xdut.xbias.eb)))
@@ -150,24 +144,46 @@ let vce_rising = vecmax(vce * rising)
 * largest sg13_lv terminal pair
 * probes begin: mos
 let vmos = 0 * time
-let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.hold)-v(vcc_bias)))
+let vmos = mx(vmos, abs(v(xdut.mid)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.d2)-v(xdut.mid)))
+let vmos = mx(vmos, abs(v(xdut.xhold.d2)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.hold)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xhold.det)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.xhold.det)))
+let vmos = mx(vmos, abs(v(xdut.hold)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.hold)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)))
-let vmos = mx(vmos, abs(v(xdut.xhold.det)))
-let vmos = mx(vmos, abs(v(xdut.xhold.det)-v(xdut.xhold.en)))
-let vmos = mx(vmos, abs(v(xdut.xhold.det)))
-let vmos = mx(vmos, abs(v(xdut.xhold.en)))
-let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(xdut.xhold.en)))
-let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(vdig)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.swm)-v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.swm)-v(vdig)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(xdut.xhold.swm)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.xhold.swm)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(xdut.xhold.lostb)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.hold)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.en)))
-let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.en)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(pd)-v(xdut.vdig_on)))
@@ -279,6 +295,9 @@ let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)-v(xdut.xbias.pdd)))
 let vmos = mx(vmos, abs(v(xdut.xbias.st)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdd)))
+let vmos = mx(vmos, abs(v(xdut.mid)))
+let vmos = mx(vmos, abs(v(xdut.xbias.ca)))
+let vmos = mx(vmos, abs(v(xdut.mid)-v(xdut.xbias.ca)))
 let vmos = mx(vmos, abs(v(xdut.xlna.p2)-v(vcc_lna)))
 let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(xdut.xlna.p2)))
 let vmos = mx(vmos, abs(v(xdut.xlna.b2)-v(vcc_lna)))

@@ -11,8 +11,8 @@ xrpd pd 0 0 rppd w=1u l=3.6u b=0
 * that the LNA and LO buffer would load. Every output is then loaded as in the receiver,
 * and there is one core to start, not two.
 vbias_pin vcc vcc_bias 0
-xhold vcc_bias 0 vdig pd vdig_on pd_core hold standby_hold
-xbias vcc_bias 0 vdig_on hold pd_core ib_mix_closed ib_tia_closed ib_mix ib_tia ptat_bias
+xhold vcc_bias 0 vdig pd vdig_on pd_core hold mid standby_hold
+xbias vcc_bias 0 vdig_on hold mid pd_core ib_mix_closed ib_tia_closed ib_mix ib_tia ptat_bias
 
 * mixer with its LO held at DC and the LNA tank as an AC short
 vopen_pin vcc vcc_open 0

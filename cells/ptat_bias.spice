@@ -1,5 +1,5 @@
 * delta-VBE PTAT bias, four 50 uA outputs
-.subckt ptat_bias vcc gnd vdig hold pd ib_lna ib_lo ib_mix ib_tia
+.subckt ptat_bias vcc gnd vdig hold mid pd ib_lna ib_lo ib_mix ib_tia
 
 * pd logic on vdig
 * pdd and pk rise slowly and fall fast. Entering standby, the mirror gate must reach vcc first,
@@ -52,5 +52,12 @@ xcst st gnd cap_cmim w=4u l=4u                           ; holds st near ground 
 xmsw1 vb pdd gnd gnd sg13_lv_nmos w=1u l=0.5u
 xmsw2 ca pdd gnd gnd sg13_lv_nmos w=1u l=0.5u
 xmsw3 st pdd gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+
+* core collector clamp
+* When vdig is lost while enabled, the pd logic sags with it and cuts the reference
+* branch before the clamps above can act, and the core loop then drove ca to 1.75 V.
+* xmcl holds ca a threshold above the ladder's middle tap (half of vcc), which it never
+* reaches when biased (0.74 V at tt).
+xmcl gnd mid ca ca sg13_lv_pmos w=8u l=0.5u ng=2
 
 .ends ptat_bias

@@ -5,8 +5,8 @@
 * The stacks rest on hold, a ladder fraction of vcc, and the bias cell's vdig is
 * switched off while vcc is down, so no junction from vdig into an unpowered vcc rail
 * conducts and no device voltage depends on vcc - vdig.
-xhold vcc_bias gnd vdig pd vdig_on pd_core hold standby_hold
-xbias vcc_bias gnd vdig_on hold pd_core ib_lna ib_lo ib_mix ib_tia ptat_bias
+xhold vcc_bias gnd vdig pd vdig_on pd_core hold mid standby_hold
+xbias vcc_bias gnd vdig_on hold mid pd_core ib_lna ib_lo ib_mix ib_tia ptat_bias
 xlna vcc_lna gnd hold rf_in rf ib_lna lna
 xlo vcc_lo gnd hold lo_p lo_n lob_p lob_n ib_lo lo_buffer
 xcore vcc_mix gnd vdig_on hold rf lob_p lob_n emit quad_p quad_n ib_mix mixer_core

@@ -1,44 +1,63 @@
 * standby hold levels, vdig switched off while vcc is down, and power-on standby
-.subckt standby_hold vcc gnd vdig pd vdig_on pd_core hold
+.subckt standby_hold vcc gnd vdig pd vdig_on pd_core hold mid
 
-* stack hold, a four-diode ladder from vcc
-* hold sits one diode under vcc at every corner, so an upper HBT whose base rests on it
+* stack hold, a four-element ladder from vcc
+* hold sits one element under vcc at every corner, so an upper HBT whose base rests on it
 * sees one leakage VBE plus its own VBE at the enable edge, whatever vdig is, and the
-* device below it at most three quarters of vcc. The ladder draws about 40 nA at 1.89 V
-* and 85 C, and nothing from vdig.
-xqtop vcc vcc hold gnd npn13G2 Nx=1
-xqd1 hold hold d1 gnd npn13G2 Nx=1
-xqd2 d1 d1 d2 gnd npn13G2 Nx=1
-xqd3 d2 d2 gnd gnd npn13G2 Nx=1
-* The ladder carries leakage-level current, so alone it lifts the hold only slowly after a
+* device below it at most three quarters of vcc. The elements are diode-connected PMOS,
+* each in its own well, run near their zero temperature coefficient: the ladder carries
+* 4 nA (ss, 1.71 V) to 160 nA (ff, 1.89 V) at every temperature, against at most 0.6 nA
+* pushed into the hold in the cold and 48 nA at 85 C. Diode-connected HBTs carried
+* picoamperes at 0.47 V in the cold, where a nanoampere lifted the hold to 1.65 V.
+xmtop hold hold vcc vcc sg13_lv_pmos w=0.3u l=5u
+xmd1 mid mid hold hold sg13_lv_pmos w=0.3u l=5u
+xmd2 d2 d2 mid mid sg13_lv_pmos w=0.3u l=5u
+xmd3 gnd gnd d2 d2 sg13_lv_pmos w=0.3u l=5u
+* mid, half of vcc, sets the bias cell's collector clamp. 2 pF split evenly keep it at
+* half of vcc through a supply ramp and stiff against the clamp's own gate charge.
+xcmidt vcc mid cap_cmim w=26u l=26u           ; 1 pF
+xcmidb mid gnd cap_cmim w=26u l=26u           ; 1 pF
+* The ladder carries tens of nanoamperes, so alone it lifts the hold only slowly after a
 * fast supply ramp. xctop makes it a compensated divider: against the hold's loads, about
 * 5 pF of holds, filters and bases in the slow power run, it lifts the hold to about 0.8
-* of vcc while vcc ramps, and the diodes then settle it to three quarters.
+* of vcc while vcc ramps, and the ladder then settles it to three quarters.
 xctop vcc ctop cap_cmim w=127u l=127u         ; 24 pF, about five times the loads
 xrctop ctop hold gnd rppd w=0.5u l=19u b=0    ; 10 kohm, bounds the surge into the ladder at a supply edge
 
-* vcc sense for the bias cell's switched vdig
-* det sits one leakage VBE under vcc, so the inverter's NMOS gate stays under 1.65 V at
-* 1.89 V. The reverse diode keeps the sense emitter within a VBE of vcc when vcc falls.
-xqdet vcc vcc det gnd npn13G2 Nx=1
-xqrev det det vcc gnd npn13G2 Nx=1
+* vcc sense for the switched vdig
+* The inverter reads the hold, which is never over 1.5 V, so neither of its devices is
+* overstressed with vdig up or at 0 V, and the hold falls with vcc through the ladder and
+* xctop, so the inverter draws nothing from vdig while vcc is down.
+xminvp en hold vdig vdig sg13_lv_pmos w=1u l=0.5u
+xminvn en hold gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 
-* inverter on vdig with a latching pull-down
-* With vcc gone the sense node only drifts down through junctions, so en pulls it to
-* ground once it crosses the threshold and the inverter draws nothing from vdig.
-xminvp en det vdig vdig sg13_lv_pmos w=1u l=0.5u
-xminvn en det gnd gnd sg13_lv_nmos w=0.3u l=0.5u
-xmlatch det en gnd gnd sg13_lv_nmos w=0.15u l=4u    ; weak, vcc takes det back within a VBE
+* vdig loss, sensed on the hold
+* lost rises to the hold while vdig is under 0.2 to 0.35 V. The long pull-up keeps the
+* current it draws from the hold with vdig up to 6 nA (ff, 85 C, vdig 1.08 V).
+xmlp lost vdig hold hold sg13_lv_pmos w=0.15u l=20u
+xmln lost vdig gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xmlbp lostb lost hold hold sg13_lv_pmos w=0.3u l=0.5u
+xmlbn lostb lost gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 
-* vdig switch
-xmsw vdig_on en vdig vdig sg13_lv_pmos w=4u l=0.5u
+* vdig switch, open while vcc is down or vdig is lost
+* The second device's well sits on vdig_on, so no junction conducts from the hold into
+* a vdig pin at 0 V.
+xmsw1 swm en vdig vdig sg13_lv_pmos w=4u l=0.5u
+xmsw2 vdig_on lost swm vdig_on sg13_lv_pmos w=4u l=0.5u
+
+* logic supply from the hold while vdig is lost
+* The standby logic then keeps the bias cell and the mixer's X hold in standby, and
+* draws only leakage from the hold.
+xmhs vdig_on lostb hold hold sg13_lv_pmos w=1u l=0.5u
 
 * power-on standby
-* The bias cell stays in standby for about a microsecond after vcc is sensed, so that a
-* fast supply ramp has ended and the ladder has lifted the held bases before the bias
-* starts. ready starts at ground with the supplies and charges through a starved PMOS.
-xmrp ready en vdig_on vdig_on sg13_lv_pmos w=0.15u l=20u   ; about 0.3 uA into the 1 pF below
+* The bias cell stays in standby for a while after vcc is sensed and vdig is present,
+* so that a fast supply ramp has ended and the ladder has lifted the held bases before
+* the bias starts. ready starts at ground and charges from the vdig pin through a
+* starved PMOS, and is cleared while vdig is lost.
+xmrp ready en vdig vdig sg13_lv_pmos w=0.15u l=20u   ; about 0.3 uA into the 1 pF below
 xmrn ready en gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xmrl ready lost gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 xcready ready gnd cap_cmim w=26u l=26u
 
 * pd_core = pd or not ready

@@ -225,3 +225,70 @@ from the work that closed that review, and RB9 and RB10 from the crossings. The 
        1.46 V at the same crossings in run X4 (doc/notes, 'The bias cell's
        cascode gates when vcc falls').
      - mos_voltage_sequence, and the sequence crossings at vdig 1.32 V
+
+Review of the signed-off I channel
+----------------------------------
+
+The signed-off I channel was read again for failures in states that last
+longer than a testbench: a standby of seconds, every supply order and pd
+toggled at any spacing. Each case was run on scratch copies of the
+testbenches, except RC2, RC3 and RC4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 9 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - RC1
+     - Started from the DC operating point with pd high, the ladder hold
+       rests at 1.65 to 1.68 V at 1.89 V and -20 C, because four HBT
+       diodes at 0.47 V carry picoamperes and leakage sets the hold. The
+       TIA tail then sees 1.59 V at the enable edge.
+     - serious
+     - The ladder is four diode-connected PMOS near their zero temperature
+       coefficient, 4 to 160 nA at every temperature. The DC hold is 0.750
+       to 0.78 of vcc everywhere tried (doc/notes, 'The hold in a DC
+       standby').
+     - hbt_vce_standby, hbt_vce_standby_cold, standby_current and
+       bias_settling, all from the DC standby state as well as after a ramp
+       (power testbench)
+   * - RC2
+     - While enabled, 24 pF from vcc make the hold follow vcc ripple, and
+       the hold sets bias currents. No testbench applied ripple.
+     - moderate
+     - A supply-rejection testbench and a ripple limit in the datasheet
+       (doc/supply_rejection.md).
+     - `make supply-rejection`, outside CI
+   * - RC3
+     - The datasheet gave two different IF offsets.
+     - moderate
+     - One figure, the chain's if_offset_mv over the samples of the CI run.
+     - chain.if_offset_mv in CI
+   * - RC4
+     - CI rested on one run near 30 minutes and 200 CPU minutes, with the Q
+       channel still to come.
+     - moderate
+     - The chain's operating point and the CPU time (doc/cpu_time.md).
+     - the CI run's wall and CPU time
+   * - RC5
+     - With vcc up and vdig at 0 V the receiver had no defined state: 38 uA
+       from vcc, 2.5 uA out of the vdig pin and 1.88 V on the bias core
+       (fast). vdig lost while enabled gave up to 1.97 V on the bias cell's
+       cascodes.
+     - serious
+     - The standby logic runs from the hold while vdig is lost, which forces
+       standby, and a clamp holds the bias core's collector (doc/notes,
+       'vdig lost while vcc is up'). The rule that vdig leads vcc is gone.
+     - vcc_current_vdig_off, vdig_current_vdig_off, hbt_vce_sequence and
+       mos_voltage_sequence (sequence testbench)
+   * - RC6
+     - pd pulses of 50 ns to 1 us put 1.62 to 1.73 V on the TIA error pair
+       and 1.75 to 1.79 V on the mixer's bleed PMOS.
+     - serious
+     - Not mended yet. The sinks restart before the sources in both blocks
+       (doc/notes, 'Short standby pulses'). signoff/pending.
+     - hbt_vce_pulses and mos_voltage_pulses (pulse testbench)

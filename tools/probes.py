@@ -18,7 +18,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["benches/power.sp", "benches/chain.sp", "benches/sequence.sp", "benches/ramp_slow.sp"]
+DECKS = ["benches/power.sp", "benches/chain.sp", "benches/sequence.sp", "benches/ramp_slow.sp",
+         "benches/pulses.sp"]
 CONFIGURATION = "signoff/rx.toml"
 BEGIN = re.compile(r"^\* probes begin: (\S+)")
 END = "* probes end"

@@ -11,3 +11,5 @@ We tried vdig switched off by a vcc sense first. That cured the supply order but
 The ladder has a weak side. It carries leakage-level current, so after a fast supply ramp it approaches three quarters of vcc only slowly from below, and sat near vcc - 0.6 V for microseconds. A capacitor from vcc to the hold now makes it a compensated divider; see the note on enabling after a fast supply ramp.
 
 Two stack nodes stay off the ladder. X (the transconductor's collector) is held from the switched vdig, because three quarters of vcc plus the bleed's tail at pd came too close to the transconductor's 1.5 V. A diode from the hold to X was tried first and failed, because the bleed PMOS's leakage then lifted X to vcc with nothing to sink it. The bias cell's cascode xqcd has its base on the ladder.
+
+The four diodes were later replaced by diode-connected PMOS; see the note on the hold in a DC standby.
