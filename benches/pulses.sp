@@ -47,12 +47,14 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 + v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias) v(xdut.xcore.xmix_bleed)
 + v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm) v(xdut.xcore.xmix_eref) v(xdut.xcore.xmix_esink)
 + v(xdut.xcore.xmix_pgate) v(xdut.xcore.xmix_rsw) v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x)
-+ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d2) v(xdut.xhold.en) v(xdut.xhold.lost) v(xdut.xhold.lostb)
-+ v(xdut.xhold.nand) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.swm) v(xdut.xlna.b2)
-+ v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1)
-+ v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2)
-+ v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2)
-+ v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode)
++ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d2) v(xdut.xhold.en) v(xdut.xhold.keep) v(xdut.xhold.keepn)
++ v(xdut.xhold.latch) v(xdut.xhold.lost) v(xdut.xhold.lostb) v(xdut.xhold.nand)
++ v(xdut.xhold.pd_coreb) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.request)
++ v(xdut.xhold.requestb) v(xdut.xhold.rested) v(xdut.xhold.restedb) v(xdut.xhold.swm)
++ v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0)
++ v(xdut.xlna.n1) v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1)
++ v(xdut.xlo.cs2) v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1)
++ v(xdut.xlo.es2) v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode)
 + v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p)
 + v(xdut.xtia.xamp.eib) v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p)
 + v(xdut.xtia.xamp.etail) v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror)
@@ -63,7 +65,8 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 set num_threads=1
 define mx(a, b) (a + b + abs(a - b)) / 2
 let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
-tran 1n 11.5u 0 5n
+* Steps of at most 1 ns, as in the power testbench
+tran 0.5n 11.5u 0 1n
 
 * biased before the pulses and after the last one
 meas tran eb_before avg v(xdut.xbias.eb) from=2u to=2.2u
@@ -167,21 +170,75 @@ let vmos = mx(vmos, abs(v(pd)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
 let vmos = mx(vmos, abs(v(pd)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.ready)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.nand)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)-v(xdut.xhold.ready)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)-v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))

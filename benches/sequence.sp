@@ -5,7 +5,7 @@ sequence testbench: every supply order, from vdig first to vdig lost under vcc
 * rises with pd high, the receiver is enabled, and vcc falls again with vdig up.
 * The second run starts from the DC state with vcc up and vdig at 0 V, which can last as
 * long as the node sleeps. vdig then rises with pd high, the receiver is enabled, vdig
-* falls for 12 us while enabled and comes back with pd low.
+* falls over 1 us while enabled, stays at 0 V for 11 us and comes back with pd low.
 .param tramp=2u tedge=100p
 * vcc0 and vccend are fractions of vdd
 .param tvcc=8u tdown=16u vcc0=0 vccend=0
@@ -39,7 +39,9 @@ xrif if_p if_n 0 rppd w=1u l=37u b=0
 xcifp if_p 0 cap_cmim w=36.5u l=36.5u
 xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 
-.option method=gear reltol=1e-4
+* gmin of 10 pS: at 1 pS the solver stalled ('timestep too small') on npn13G2 devices
+* carrying no current after vdig was lost, at fast and at ss with best-case passives.
+.option method=gear reltol=1e-4 gmin=1e-11
 .save i(vsense_dig) i(vsense_bias) i(vsense_lna) i(vsense_lo) i(vsense_mix) i(vsense_tia)
 + v(vcc_bias) v(xdut.xbias.eb)
 * probes begin: netlist-save
@@ -52,12 +54,14 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 + v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias) v(xdut.xcore.xmix_bleed)
 + v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm) v(xdut.xcore.xmix_eref) v(xdut.xcore.xmix_esink)
 + v(xdut.xcore.xmix_pgate) v(xdut.xcore.xmix_rsw) v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x)
-+ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d2) v(xdut.xhold.en) v(xdut.xhold.lost) v(xdut.xhold.lostb)
-+ v(xdut.xhold.nand) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.swm) v(xdut.xlna.b2)
-+ v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1)
-+ v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2)
-+ v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2)
-+ v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode)
++ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d2) v(xdut.xhold.en) v(xdut.xhold.keep) v(xdut.xhold.keepn)
++ v(xdut.xhold.latch) v(xdut.xhold.lost) v(xdut.xhold.lostb) v(xdut.xhold.nand)
++ v(xdut.xhold.pd_coreb) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.request)
++ v(xdut.xhold.requestb) v(xdut.xhold.rested) v(xdut.xhold.restedb) v(xdut.xhold.swm)
++ v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0)
++ v(xdut.xlna.n1) v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1)
++ v(xdut.xlo.cs2) v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1)
++ v(xdut.xlo.es2) v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode)
 + v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p)
 + v(xdut.xtia.xamp.eib) v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p)
 + v(xdut.xtia.xamp.etail) v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror)
@@ -70,7 +74,7 @@ define mx(a, b) (a + b + abs(a - b)) / 2
 let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
 
 * vdig first
-tran 1n 20u 0 5n uic
+tran 0.5n 20u 0 1n uic
 
 * vdig current with vcc at 0 V: pd low, pd high, and after vcc has fallen
 meas tran idig_low avg i(vsense_dig) from=4.6u to=4.8u
@@ -175,21 +179,75 @@ let vmos = mx(vmos, abs(v(pd)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
 let vmos = mx(vmos, abs(v(pd)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.ready)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.nand)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)-v(xdut.xhold.ready)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)-v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
@@ -337,7 +395,7 @@ alterparam vccend=1
 alterparam tdig1=0.5u
 alterparam tdig2=2.5u
 alterparam tdig3=11u
-alterparam tdig4=11.1u
+alterparam tdig4=12u
 alterparam digoff=0
 alterparam tdig5=23u
 alterparam tdig6=25u
@@ -346,8 +404,7 @@ alterparam tpd2=2.5u
 alterparam tpd3=6u
 alterparam tpd4=6.1u
 reset
-* The vcc-first run steps at 1 ns at most: with 5 ns it stopped on 'timestep too small' in
-* an npn13G2 at fast and at ff with worst-case passives, hot and cold.
+* Steps of at most 1 ns, as in the power testbench
 tran 0.5n 32u 0 1n
 
 * supply currents with vdig at 0 V: from the DC state, and 11.5 us after vdig fell
@@ -459,21 +516,75 @@ let vmos = mx(vmos, abs(v(pd)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(pd)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
 let vmos = mx(vmos, abs(v(pd)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.ready)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.pdb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.nand)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.pdb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.nand)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)-v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.pdb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)-v(xdut.xhold.ready)))
 let vmos = mx(vmos, abs(v(xdut.xhold.nand)))
 let vmos = mx(vmos, abs(v(xdut.xhold.ready)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)-v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))

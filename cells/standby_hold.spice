@@ -32,10 +32,11 @@ xminvp en hold vdig vdig sg13_lv_pmos w=1u l=0.5u
 xminvn en hold gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 
 * vdig loss, sensed on the hold
-* lost rises to the hold while vdig is under 0.2 to 0.35 V. The long pull-up keeps the
-* current it draws from the hold with vdig up to 6 nA (ff, 85 C, vdig 1.08 V).
-xmlp lost vdig hold hold sg13_lv_pmos w=0.15u l=20u
-xmln lost vdig gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+* lost rises to the hold while vdig is under 0.69 V (ss) to 0.88 V (ff), before the standby
+* logic on vdig sags far enough to stop the bias cell unstaged. With vdig up it draws from
+* the hold 2 nA at tt and up to 92 nA at ff, 85 C and vdig 1.08 V.
+xmlp lost vdig hold hold sg13_lv_pmos w=0.3u l=2u
+xmln lost vdig gnd gnd sg13_lv_nmos w=0.15u l=20u
 xmlbp lostb lost hold hold sg13_lv_pmos w=0.3u l=0.5u
 xmlbn lostb lost gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 
@@ -60,12 +61,40 @@ xmrn ready en gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 xmrl ready lost gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 xcready ready gnd cap_cmim w=26u l=26u
 
-* pd_core = pd or not ready
+* standby request: pd or not ready
 xmip pdb pd vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
 xmin pdb pd gnd gnd sg13_lv_nmos w=0.3u l=0.5u
-xmnp1 pd_core pdb vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
-xmnp2 pd_core ready vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
-xmnn1 pd_core pdb nand gnd sg13_lv_nmos w=0.6u l=0.5u
+xmnp1 request pdb vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmnp2 request ready vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmnn1 request pdb nand gnd sg13_lv_nmos w=0.6u l=0.5u
 xmnn2 nand ready gnd gnd sg13_lv_nmos w=0.6u l=0.5u
+xmrqp requestb request vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmrqn requestb request gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+
+* minimum standby
+* A standby that ends before the blocks have reached their held state leaves the TIA's
+* reference and the mixer's quad bias a VBE low, and the sinks then restart before the
+* sources. pd_core therefore stays high until the rest timer has run, about as long as
+* the power-on standby, and after a longer standby it follows pd at once.
+* pd_core = request or (pd_core and not rested)
+xmqp1 pd_core requestb vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmqp2 pd_core keep vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmqn1 pd_core requestb latch gnd sg13_lv_nmos w=0.6u l=0.5u
+xmqn2 latch keep gnd gnd sg13_lv_nmos w=0.6u l=0.5u
+xmkp1 keep pd_core vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmkp2 keep restedb vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmkn1 keep pd_core keepn gnd sg13_lv_nmos w=0.6u l=0.5u
+xmkn2 keepn restedb gnd gnd sg13_lv_nmos w=0.6u l=0.5u
+
+xcpd_core pd_core gnd cap_cmim w=8u l=8u               ; 0.1 pF, about the line to the bias cell
+
+* rest timer, charged in standby and cleared at once when enabled
+xmcbp pd_coreb pd_core vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmcbn pd_coreb pd_core gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xmtp rested pd_coreb vdig_on vdig_on sg13_lv_pmos w=0.15u l=20u   ; about 0.3 uA into the 1 pF below
+xmtn rested pd_coreb gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xcrested rested gnd cap_cmim w=26u l=26u
+xmrsp restedb rested vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmrsn restedb rested gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 
 .ends standby_hold
