@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain test pytest probes signoff tools deps layout layout-png crossings ramp-slow sweeps datasheet-png iip3-check
+.PHONY: all chain test pytest probes signoff tools deps layout layout-png crossings ramp-slow bias-states sweeps datasheet-png iip3-check
 
 all: chain
 
@@ -100,6 +100,31 @@ ramp-slow: tools layout
 	signoff sim crossings/crossings.toml ramp_slow --corner slow,fast,slow_hot -j 3 \
 	  --out build/crossings/ramp_slow 2>&1 | tee build/crossings/ramp_slow.log
 	@! grep -ilE "^error|failed!|timestep too small" build/crossings/ramp_slow/spec/*/*/run.log
+
+# DC states of the bias cell, outside CI
+
+# tt_cold is not a crossing. It is kept because the start-up once latched there.
+BIAS_STATES_CORNERS := tt slow fast fast_cold ff_wcs_cold ss_bcs_cold tt_cold
+BIAS_STATES_JOBS ?= 2
+
+# A run that prints no state count failed, whatever signoff sim returned.
+bias-states: tools layout
+	@rm -rf build/bias_states && mkdir -p build/bias_states
+	@failed=""; \
+	for corner in $(BIAS_STATES_CORNERS); do \
+	  echo "== bias_states at $$corner, vdig 1.08 and 1.32 V"; \
+	  signoff sim crossings/crossings.toml bias_states --corner $$corner --at vdig=1.08,1.32 --samples 0 \
+	    -j $(BIAS_STATES_JOBS) --out build/bias_states/$$corner 2>&1 | tee build/bias_states/$$corner.log \
+	    || failed="$$failed $$corner"; \
+	done; \
+	logs=$$(ls build/bias_states/*/spec/bias_states/*/run.log 2>/dev/null); \
+	test -n "$$logs" || { echo "error: no run logs in build/bias_states"; exit 1; }; \
+	errors=$$(grep -ilE "^error|failed!|timestep too small" $$logs); \
+	silent=$$(grep -L "^states = " $$logs); \
+	if [ -n "$$errors" ]; then echo "simulator errors in:"; echo "$$errors"; fi; \
+	if [ -n "$$silent" ]; then echo "no state count in:"; echo "$$silent"; fi; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; fi; \
+	test -z "$$failed$$errors$$silent"
 
 # Datasheet curves at tt, outside CI
 
