@@ -24,7 +24,9 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 * into ca, and each of its zeros is a DC state of the closed loop.
 vbreak xdut.xbias.ca 0 dc 0
 
-.option method=gear reltol=1e-4
+* itl2 at 500: with the first-cut start-up (xmst 0.5 um by 1 um) at ff in the cold, the
+* default 50 iterations stopped the sweep at ca = 2 mV after every stepping had failed.
+.option method=gear reltol=1e-4 itl2=500
 .save i(vbreak) v(vcc) v(vdig) v(xdut.xbias.eb) v(xdut.xbias.st) v(xdut.vdig_on) v(xdut.pd_core)
 
 .control
@@ -43,22 +45,22 @@ let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
 dc vbreak 0 $&vtop 1m
 
 * every point solved, powered and enabled
-set ok = 1
-if length(i(vbreak)) ne npoints
+* ok is set only by a test that passes, because a test on a missing vector is skipped.
+set ok = 0
+if length(i(vbreak)) eq npoints
+  set ok = 1
+else
   echo "error: the sweep stopped short of its $&npoints points"
-  set ok = 0
 end
 if $ok = 1
+  set ok = 0
   let supply_error = max(vecmax(abs(v(vcc) - vtop)), vecmax(abs(v(vdig) - vdig_set)))
   let vdig_on_min = vecmin(v(xdut.vdig_on))
   let pd_core_max = vecmax(v(xdut.pd_core))
-  if supply_error > 1m
-    echo "error: a supply is off its setting by $&supply_error V in the sweep"
-    set ok = 0
-  end
-  if vdig_on_min < 0.9 * vdig_set or pd_core_max > 0.1
-    echo "error: receiver not enabled (vdig_on down to $&vdig_on_min V, pd_core up to $&pd_core_max V)"
-    set ok = 0
+  if supply_error le 1m and vdig_on_min ge 0.9 * vdig_set and pd_core_max le 0.1
+    set ok = 1
+  else
+    echo "error: supplies off by $&supply_error V, vdig_on down to $&vdig_on_min V, pd_core up to $&pd_core_max V"
   end
 end
 
@@ -72,10 +74,10 @@ if $ok = 1
   let states = 0
   let last = 0
   let k = 0
-  while k < npoints - 1
+  while k lt npoints - 1
     let a = ibreak[k]
     let b = ibreak[k + 1]
-    if (a > 0 and b <= 0) or (a < 0 and b >= 0)
+    if (a gt 0 and b le 0) or (a lt 0 and b ge 0)
       let states = states + 1
       let last = k
       let frac = a / (a - b)
@@ -95,18 +97,19 @@ if $ok = 1
 * lowest dip of the returned current below the highest state
 * It is the margin against two more states. Pulled under zero, the current would cross
 * zero twice more there.
-  let peak = 0
-  let k = 0
-  while k <= last
-    if ibreak[k] > ibreak[peak]
-      let peak = k
+  let peak = last
+  let rising = 1
+  while peak gt 0 and rising eq 1
+    if ibreak[peak - 1] ge ibreak[peak]
+      let peak = peak - 1
+    else
+      let rising = 0
     end
-    let k = k + 1
   end
   let dip = ibreak[0]
   let k = 0
-  while k <= peak
-    if ibreak[k] < dip
+  while k le peak
+    if ibreak[k] lt dip
       let dip = ibreak[k]
     end
     let k = k + 1
