@@ -444,6 +444,7 @@ ngspice, klayout and signoff on PATH. A missing one stops it with an error.
 | `make layout-png` | doc/mixer_core_layout.png from the layout |
 | `make crossings` | every testbench at the crossings of the ranges (crossings/), outside CI, about 3 CPU hours |
 | `make ramp-slow` | the 200 us supply ramp at slow, fast and ss at 85 C, outside CI |
+| `make bias-states` | the bias cell's DC states by a sweep of the held core collector, at tt, slow, fast, the cold crossings and tt at -20 C, both vdig ends, outside CI (about 4 CPU minutes) |
 | `make sweeps` | the chain at tt over RF frequency, input power and LO power, outside CI (about 50 CPU minutes), into doc/sweeps_tt.csv |
 | `make datasheet-png` | the datasheet's curves (doc/datasheet_*.png) from the sweeps and the model at tt |
 | `make iip3-check` | the two-tone IIP3 of the chain at tt, outside CI, into doc/two_tone_tt.txt |

@@ -59,7 +59,7 @@ A second DC state would be a silicon risk, so we looked for every state of the b
 | ff_wcs, -20 C | ca 0.58 V | ca 0.25 V, unstable | ca 0.02 V, st at vdig, 1.92 times |
 | fast, 27 C | ca 0.70 V | ca 0.16 V, unstable | ca 0.05 V, st at vdig, about 1.2 times |
 
-The latched state is real. With self-heating on, a deck held ca at that state through a switch and then released it, and the cell stayed there for 10 us. The start-up's off switch xms2 is driven by ca. If xmst at full gate drive (st at vdig) sinks more than the PTAT current through xqcd, the mirror overdrives xqa, which saturates and holds ca low, so the start-up is never released. That happens with fast NMOS, a high vdig and low temperature. With the loop broken the same way in this testbench, the reworked cell (xqcd's base on the hold) still has the state, at 1.28 times the design current at tt and -20 C and 1.74 times at fast and -20 C, where the TIA inputs also rise to 1.49 V.
+The latched state was real. With self-heating on, a deck held ca at that state through a switch and then released it, and the cell stayed there for 10 us. The start-up's off switch xms2 is driven by ca. If xmst at full gate drive (st at vdig) sinks more than the PTAT current through xqcd, the mirror overdrives xqa, which saturates and holds ca low, so the start-up is never released. That happens with fast NMOS, a high vdig and low temperature. With the loop broken the same way in this testbench, the reworked cell (xqcd's base on the hold) still had the state, at 1.28 times the design current at tt and -20 C and 1.74 times at fast and -20 C, where the TIA inputs also rose to 1.49 V. That search was made before xmst was cut to 0.15 um by 4 um. With the cells as they now stand, the bias states testbench breaks the loop at ca in the whole receiver and finds the designed state alone at tt, slow, fast, the three cold crossings and tt at -20 C, each at vdig 1.08 and 1.32 V, with the core at 1.037 to 1.052 times its design current (run B1, `make bias-states BIAS_STATES_JOBS=1` at commit 9e66956, schematic with the extracted mixer core). The note on the bias cell start-up latch, section Loop-break search, gives the table.
 
 With the committed cell, which state the start-up leaves depends on how fast vcc rises once vdig is up:
 
@@ -74,7 +74,7 @@ With the committed cell, which state the start-up leaves depends on how fast vcc
 
 A quasi-static sweep of vcc from 0 V up to the supply and back down, with vdig up, follows the designed state both ways without hysteresis (tt, fast and ff_wcs at -20 C). Once latched, the cell stays there until the next pd pulse, and a 2 us pd pulse brought it back to the designed state at tt and ff_wcs at -20 C.
 
-The rework's power-on standby holds the bias cell in pd for about a microsecond after vcc is sensed, so every power-up now looks like an enable. In this testbench with the reworked cells, every start tried left the designed state: a 10 ns vcc edge after vdig (tt, fast and ff_wcs at -20 C, fast at 27 C), a 50 ns edge (tt, -20 C), a 2 us ramp (ff_wcs, -20 C), and dips of vcc to 0.8 V for 2 us (tt, fast and ff_wcs at -20 C) and to 0.5 V for 0.5 us (tt, -20 C), all with 10 ns edges. The latched state therefore still exists, but no start tried reaches it. It would be closed for good by releasing the start-up from a sensed current rather than from ca, or by keeping xmst's current below the PTAT current at the cold, fast corner.
+The rework's power-on standby holds the bias cell in pd for about a microsecond after vcc is sensed, so every power-up now looks like an enable. In this testbench with the reworked cells, every start tried left the designed state: a 10 ns vcc edge after vdig (tt, fast and ff_wcs at -20 C, fast at 27 C), a 50 ns edge (tt, -20 C), a 2 us ramp (ff_wcs, -20 C), and dips of vcc to 0.8 V for 2 us (tt, fast and ff_wcs at -20 C) and to 0.5 V for 0.5 us (tt, -20 C), all with 10 ns edges. The latched state still existed then, but no start tried reached it. Keeping xmst's current below the PTAT current at the cold, fast corner has since removed it (run B1). Releasing the start-up from a sensed current rather than from ca would close it for good.
 
 **TIA common-mode loop.** With the loop broken at the source gate of the committed TIA (swept from 0.3 V to vcc, bias from kit resistors, self-heating off), the gate current crosses zero once at every one of the twelve corner and temperature cases. The common-mode loop therefore has one DC state, and the NaN and failed stepping met there before were the solver's starting point, not a second state of the circuit.
 
