@@ -5,7 +5,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all chain test pytest probes signoff tools deps layout layout-png crossings ramp-slow sweeps datasheet-png iip3-check
+.PHONY: all chain test pytest probes signoff tools deps layout layout-png crossings ramp-slow sweeps datasheet-png iip3-check \
+	supply-rejection
 
 all: chain
 
@@ -128,3 +129,34 @@ iip3-check: tools deps
 	  -a -s build/model_tt/spice/.spiceinit \
 	  || { $(MAKE) layout && signoff sim signoff/rx.toml model --corner tt --out build/model_tt || true; }
 	$(PYTHON) tools/two_tone.py
+
+# Supply rejection at tt and fast, outside CI
+
+# Each entry is corner:samples:lo_check. signoff sim runs the nominal netlist and its
+# first two mismatch seeds, and only tt adds the record with the LO on.
+RIPPLE_RUNS := tt:2:1 fast:2:0
+RIPPLE_JOBS ?= 2
+
+# signoff sim exits 1 on a missed row and on a failed simulation alike, so the logs are
+# searched for the failures. A missed row means that the datasheet's ripple limit no
+# longer holds: the figures are still collected and plotted, and the target fails.
+supply-rejection: tools deps layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@rm -rf build/supply_rejection && mkdir -p build/supply_rejection
+	@missed=""; \
+	for run in $(RIPPLE_RUNS); do \
+	  IFS=: read -r corner samples check <<< "$$run"; \
+	  name=$$corner-$$samples-$$check; \
+	  echo "== supply_ripple at $$corner, $$samples samples, LO check $$check"; \
+	  signoff sim benches/supply_ripple.toml supply_ripple --corner $$corner --samples $$samples \
+	    --at lo_check=$$check -j $(RIPPLE_JOBS) --out build/supply_rejection/$$name 2>&1 \
+	    | tee build/supply_rejection/$$name.log || missed="$$missed $$name"; \
+	done; \
+	errors=$$(grep -ilE "^error|failed!|timestep too small|^supply_rejection:" \
+	  build/supply_rejection/*/spec/*/*/run.log build/supply_rejection/*/spec/*/*/post.log); \
+	figures=$$(ls build/supply_rejection/*/spec/*/*/tones.txt | wc -l); \
+	if [ -n "$$errors" ]; then echo "simulator or post-processing errors in:"; echo "$$errors"; exit 1; fi; \
+	if [ "$$figures" -ne 6 ]; then echo "error: $$figures of 6 runs left their records"; exit 1; fi; \
+	$(PYTHON) tools/supply_rejection.py --collect build/supply_rejection | tee build/supply_rejection/figures.txt || exit 1; \
+	$(PYTHON) tools/supply_rejection_plot.py || exit 1; \
+	if [ -n "$$missed" ]; then echo "a ripple limit row is missed in:$$missed"; exit 1; fi
