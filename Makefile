@@ -139,7 +139,7 @@ RIPPLE_JOBS ?= 2
 
 # signoff sim exits 1 on a missed row and on a failed simulation alike, so the logs are
 # searched for the failures. A missed row means that the datasheet's ripple limit no
-# longer holds: the figures are still collected and plotted, and the target fails.
+# longer holds, so the figures are still collected and plotted before the target fails.
 supply-rejection: tools deps layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@rm -rf build/supply_rejection && mkdir -p build/supply_rejection
