@@ -54,7 +54,7 @@ The IF differential output, in dB, sets the limit.
 | fast, sample 1 | -47.8 | -47.8 | -46.4 | -42.9 |
 | fast, sample 2 | -52.4 | -52.9 | -54.5 | -40.6 |
 
-The IF common mode and the hold, in dB, differ by less than 0.5 dB between the nominal
+The IF common mode and the hold, in dB, differ by 0.6 dB or less between the nominal
 netlist and the samples.
 
 | Run | 10 to 100 kHz | 0.1 to 1 MHz | 1 to 10 MHz | 10 to 20 MHz |
