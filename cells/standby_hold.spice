@@ -32,13 +32,16 @@ xminvp en hold vdig vdig sg13_lv_pmos w=1u l=0.5u
 xminvn en hold gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 
 * vdig loss, sensed on the hold
-* lost rises to the hold while vdig is under 0.69 V (ss) to 0.88 V (ff), before the standby
+* lostr rises to the hold while vdig is under 0.69 V (ss) to 0.88 V (ff), before the standby
 * logic on vdig sags far enough to stop the bias cell unstaged. With vdig up it draws from
 * the hold 2 nA at tt and up to 92 nA at ff, 85 C and vdig 1.08 V.
-xmlp lost vdig hold hold sg13_lv_pmos w=0.3u l=2u
-xmln lost vdig gnd gnd sg13_lv_nmos w=0.15u l=20u
-xmlbp lostb lost hold hold sg13_lv_pmos w=0.3u l=0.5u
-xmlbn lostb lost gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+* lostb and lost square it up, because a partly raised level cleared ready through xmrl.
+xmlp lostr vdig hold hold sg13_lv_pmos w=0.3u l=2u
+xmln lostr vdig gnd gnd sg13_lv_nmos w=0.15u l=20u
+xmlbp lostb lostr hold hold sg13_lv_pmos w=0.3u l=0.5u
+xmlbn lostb lostr gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xmlcp lost lostb hold hold sg13_lv_pmos w=0.3u l=0.5u
+xmlcn lost lostb gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 
 * vdig switch, open while vcc is down or vdig is lost
 * The second device's well sits on vdig_on, so no junction conducts from the hold into
