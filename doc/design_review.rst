@@ -250,8 +250,8 @@ testbenches, except RC2, RC3 and RC4.
        TIA tail then sees 1.59 V at the enable edge.
      - serious
      - The ladder is four diode-connected PMOS near their zero temperature
-       coefficient, 4 to 160 nA at every temperature. The DC hold is 0.750
-       to 0.78 of vcc everywhere tried (doc/notes, 'The hold in a DC
+       coefficient, 4 to 160 nA at every temperature. The DC hold is 0.738
+       to 0.771 of vcc at every corner and crossing (doc/notes, 'The hold in a DC
        standby').
      - hbt_vce_standby, hbt_vce_standby_cold, standby_current and
        bias_settling, all from the DC standby state as well as after a ramp
@@ -281,14 +281,19 @@ testbenches, except RC2, RC3 and RC4.
        cascodes.
      - serious
      - The standby logic runs from the hold while vdig is lost, which forces
-       standby, and a clamp holds the bias core's collector (doc/notes,
-       'vdig lost while vcc is up'). The rule that vdig leads vcc is gone.
+       standby, vdig loss is sensed at 0.69 to 0.88 V, before the logic
+       sags, and a clamp holds the bias core's collector (doc/notes, 'vdig
+       lost while vcc is up'). The rule that vdig leads vcc is gone.
      - vcc_current_vdig_off, vdig_current_vdig_off, hbt_vce_sequence and
-       mos_voltage_sequence (sequence testbench)
+       mos_voltage_sequence (sequence testbench, vcc first and vdig lost
+       over 1 us while enabled), and the sequence crossings
    * - RC6
      - pd pulses of 50 ns to 1 us put 1.62 to 1.73 V on the TIA error pair
-       and 1.75 to 1.79 V on the mixer's bleed PMOS.
+       and 1.75 to 1.79 V on the mixer's bleed PMOS, because the TIA's vref
+       and the mixer's vbias collapse at the start of a standby and the
+       sinks restart before the sources.
      - serious
-     - Not mended yet. The sinks restart before the sources in both blocks
-       (doc/notes, 'Short standby pulses'). signoff/pending.
-     - hbt_vce_pulses and mos_voltage_pulses (pulse testbench)
+     - A minimum standby: pd_core is latched until a rest timer of about
+       the power-on standby has run (doc/notes, 'Short standby pulses').
+     - hbt_vce_pulses and mos_voltage_pulses at every corner at -20 and
+       85 C (pulse testbench), and the pulse crossings

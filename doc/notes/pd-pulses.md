@@ -1,9 +1,15 @@
 # Short standby pulses
 
-The controller of a duty-cycled node can toggle pd at any spacing. The pulse testbench starts from the DC standby state, enables the receiver, and then raises pd for 50 ns, 200 ns and 1 us, each pulse 2 us after the last edge. Every pulse ends before the staged standby entry has finished.
+The controller of a duty-cycled node can toggle pd at any spacing. The pulse testbench starts from the DC standby state, enables the receiver, and then raises pd for 50 ns, 200 ns and 1 us, each pulse 2 us after the last edge, so every pulse ends before the staged standby entry has finished.
 
-Two devices are overstressed at every corner. The TIA error pair xq6 sees 1.62 V from collector to emitter at tt and 1.73 V at ff with best-case passives, 1.89 V and -20 C. The mixer's bleed PMOS sees 1.75 to 1.79 V from drain to source. In both blocks the sinks restart before the sources when pd falls in the middle of a standby entry. The error tail pulls error_n down while the TIA's source gate is still at vcc, and the transconductor pulls X down while the bleed mirror is still off.
+Without a minimum standby, two devices were overstressed at every corner. The TIA error pair xq6 saw 1.62 V from collector to emitter at tt and 1.73 V at ff with best-case passives, 1.89 V and -20 C, and the mixer's bleed PMOS saw 1.75 to 1.79 V from drain to source. In both blocks a reference node collapses at the start of a standby: the TIA's vref and the mixer's quad bias vbias are each a diode branch fed by a PMOS, and the PMOS stops before the branch's switch opens, because the switch follows ib, which decays over a microsecond. For a while vref and vbias sit a VBE above ground. If the receiver is enabled then, the sinks start at once while the sources wait for their references, so error_n and X are pulled down under a gate or a drain that is still at vcc.
 
-What would mend it is an enable order inside each block that starts the sources before the sinks, or a clamp on error_n and X that stays clear of their enabled range. A clamp from the hold or from mid was looked at and not built. X runs at 0.52 V at slow and the error nodes at 0.4 to 0.5 V, so any clamp above them lies within 0.1 V of their enabled level at one corner or another.
+We looked at clamps on error_n and X and at faster switch gates first. The error nodes run at 0.4 to 0.5 V and X at 0.52 V at slow, so a clamp that stays clear of them protects nothing at 1.89 V, and the blocks have no fast signal for their switches without new ports on the drawn core.
 
-hbt_vce_pulses and mos_voltage_pulses stand on signoff/pending until this is done. Figures are from `signoff sim crossings/crossings.toml pulses --corner C` on the schematic with the extracted mixer core.
+The fix is a minimum standby in standby_hold. pd_core is now the output of a latch that is set by a standby request and cleared only when the request has gone and a rest timer has run. The timer charges 1 pF through a starved PMOS while pd_core is high, and is cleared at once when it falls, so a standby of any length ends after the timer has run, about as long as the power-on standby, while after a standby longer than that pd_core follows pd at once and bias settling from the DC standby state is unchanged. With it the pulse testbench gives at most 1.491 V on an HBT and 1.573 V on a MOS at the CI corners at -20 and 85 C.
+
+The latch's fast output edge, and later every fast standby edge, made ngspice stop on 'timestep too small' in the bias cell's xqcd (the npn13G2 self-heating node). A 100 kohm and 0.3 pF filter on pd_core removed the stop at some corners and added it at others, because a slow pd_core edge drives the bias cell's staged pd logic through its linear region, so it was taken out again. The power, sequence and pulse testbenches now step at 1 ns at most with Gear integration, and the sequence testbench sets gmin to 10 pS, without which it stopped at fast once vdig was lost. Trapezoidal steps and larger gmin or node shunts each cured some runs and broke others.
+
+Like any latch, this one has a balanced DC solution. A plain operating point with pd low can land on it, so benches/rx_nodeset.inc starts the latch enabled.
+
+At ff with worst-case passives, 1.89 V and -20 C the TIA error pair still sees up to 1.59 V in the pulse testbench, because ib decays more slowly there and vref has not come back when the timer ends (signoff/pending). Figures are from `signoff sim crossings/crossings.toml pulses --corner C` on the schematic with the extracted mixer core.

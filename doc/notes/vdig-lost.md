@@ -4,13 +4,13 @@ A sensor node may switch vdig off while vcc stays up, or bring vcc up first. Wit
 
 The fix has four parts, all in standby_hold and ptat_bias.
 
-- The logic supply vdig_on comes from the hold while vdig is lost. lost is an inverter on the hold that reads vdig through a long PMOS, so it draws at most 6 nA from the hold with vdig up. A PMOS switch then joins vdig_on to the hold, a second switch in series with the vcc-sense switch opens vdig_on from the vdig pin, and its well sits on vdig_on so no junction conducts into a vdig pin at 0 V.
+- The logic supply vdig_on comes from the hold while vdig is lost. lost is an inverter on the hold that reads vdig, squared up by two more. A PMOS switch then joins vdig_on to the hold, a second switch in series with the vcc-sense switch opens vdig_on from the vdig pin, and its well sits on vdig_on so no junction conducts into a vdig pin at 0 V.
 - ready, the power-on standby node, now charges from the vdig pin itself and is cleared while vdig is lost, so pd_core rises and the bias cell enters its staged standby on the hold supply.
 - The vcc sense reads the hold instead of a node one leakage VBE under vcc. That node reached 1.66 V at tt, too much for the sense inverter's PMOS with vdig at 0 V. Two diodes under vcc were tried and failed, because in the cold the sense node then sat so low that the latching pull-down locked it down and the receiver never enabled. The hold falls with vcc through its ladder and capacitor, so the latch is no longer needed.
 - When vdig falls fast while enabled, the pd logic sags with it and cuts the bias cell's reference before the staged clamps can act, and the core loop drove ca to 1.75 V (tt). A PMOS clamp now holds ca a threshold above mid, the ladder's middle tap at half of vcc, which the biased core never reaches. Its gate charge first lifted mid itself, so mid has 1 pF to vcc and 1 pF to ground.
 
-With these, the sequence testbench (vcc first, vdig rising with pd high, vdig lost for 12 us while enabled and back with pd low) draws 0.0026 to 0.47 uA from vcc and 0.4 nA or less from the vdig pin with vdig at 0 V, and the worst device voltages are 1.474 V on an HBT and 1.583 V on a MOS at the fast corner. At ff with worst-case passives, 1.89 V and -20 C, the TIA error pair still sees 1.500 V as the receiver enters standby (signoff/pending).
+With vdig falling in 100 ns this was enough. A fall over 1 us, nearer to a real regulator switching off, showed a brown-out: with lost set at 0.2 to 0.35 V the pd logic sagged with vdig to about 0.5 V, cut the bias cell's reference unstaged, the mixer's replica pulled vbias down, the bleed mirror stopped before the transconductor, and the bleed PMOS saw 1.66 to 1.77 V at every corner. lost now switches at 0.69 V (ss) to 0.88 V (ff), above the level where the logic sags, at the price of up to 92 nA drawn from the hold with vdig at 1.08 V (ff, 85 C), and 2 nA at tt.
 
-The vcc-first run needs transient steps of at most 1 ns. With 5 ns it stopped on 'timestep too small' in an npn13G2 at fast and at ff with worst-case passives.
+With these, the sequence testbench (vcc first, vdig rising with pd high, vdig falling over 1 us while enabled, 11 us at 0 V, and back with pd low) draws 0.06 to 0.52 uA from vcc and 1.4 nA or less from the vdig pin with vdig at 0 V, and the worst device voltages at the CI corners are 1.476 V on an HBT and 1.539 V on a MOS (fast). The crossings that still miss or stop the solver are on signoff/pending.
 
 Figures are from `signoff sim crossings/crossings.toml sequence --corner C` on the schematic with the extracted mixer core, on the working tree that brings this fix.
