@@ -71,13 +71,13 @@ save v(xdut.xcore.xmix_bleed) v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm)
 save v(xdut.xcore.xmix_eref) v(xdut.xcore.xmix_esink) v(xdut.xcore.xmix_pgate)
 save v(xdut.xcore.xmix_rsw) v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x) v(xdut.xcore.xmix_xrep)
 save v(xdut.xhold.d2) v(xdut.xhold.en) v(xdut.xhold.keep) v(xdut.xhold.keepn) v(xdut.xhold.latch)
-save v(xdut.xhold.lost) v(xdut.xhold.lostb) v(xdut.xhold.nand) v(xdut.xhold.pd_coreb)
-save v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.request) v(xdut.xhold.requestb)
-save v(xdut.xhold.rested) v(xdut.xhold.restedb) v(xdut.xhold.swm) v(xdut.xlna.b2) v(xdut.xlna.c1)
-save v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1) v(xdut.xlna.p1)
-save v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2)
-save v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2)
-save v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode)
+save v(xdut.xhold.lost) v(xdut.xhold.lostb) v(xdut.xhold.lostr) v(xdut.xhold.nand)
+save v(xdut.xhold.pd_coreb) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.request)
+save v(xdut.xhold.requestb) v(xdut.xhold.rested) v(xdut.xhold.restedb) v(xdut.xhold.swm)
+save v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0)
+save v(xdut.xlna.n1) v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1)
+save v(xdut.xlo.cs2) v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1)
+save v(xdut.xlo.es2) v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode)
 save v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p)
 save v(xdut.xtia.xamp.eib) v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n)
 save v(xdut.xtia.xamp.error_p) v(xdut.xtia.xamp.etail) v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load)
@@ -199,18 +199,24 @@ let vmos = mx(vmos, abs(v(xdut.hold)-v(vdig)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.hold)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)))
 let vmos = mx(vmos, abs(v(xdut.hold)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)-v(xdut.hold)))
 let vmos = mx(vmos, abs(v(vdig)-v(xdut.hold)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)))
 let vmos = mx(vmos, abs(v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lostr)))
 let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.hold)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.hold)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lostr)))
 let vmos = mx(vmos, abs(v(xdut.xhold.lostb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.xhold.lostb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.xhold.lostb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.swm)-v(xdut.xhold.en)))
 let vmos = mx(vmos, abs(v(xdut.xhold.swm)-v(vdig)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))

@@ -48,7 +48,7 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 + v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm) v(xdut.xcore.xmix_eref) v(xdut.xcore.xmix_esink)
 + v(xdut.xcore.xmix_pgate) v(xdut.xcore.xmix_rsw) v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x)
 + v(xdut.xcore.xmix_xrep) v(xdut.xhold.d2) v(xdut.xhold.en) v(xdut.xhold.keep) v(xdut.xhold.keepn)
-+ v(xdut.xhold.latch) v(xdut.xhold.lost) v(xdut.xhold.lostb) v(xdut.xhold.nand)
++ v(xdut.xhold.latch) v(xdut.xhold.lost) v(xdut.xhold.lostb) v(xdut.xhold.lostr) v(xdut.xhold.nand)
 + v(xdut.xhold.pd_coreb) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.request)
 + v(xdut.xhold.requestb) v(xdut.xhold.rested) v(xdut.xhold.restedb) v(xdut.xhold.swm)
 + v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0)
@@ -134,18 +134,24 @@ let vmos = mx(vmos, abs(v(xdut.hold)-v(vdig)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(xdut.hold)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)))
 let vmos = mx(vmos, abs(v(xdut.hold)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)-v(xdut.hold)))
 let vmos = mx(vmos, abs(v(vdig)-v(xdut.hold)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)-v(vdig)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)))
 let vmos = mx(vmos, abs(v(vdig)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lostr)))
 let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.hold)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.hold)))
-let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.xhold.lostr)))
 let vmos = mx(vmos, abs(v(xdut.xhold.lostb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostr)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.xhold.lostb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)-v(xdut.hold)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lost)-v(xdut.xhold.lostb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.lost)))
+let vmos = mx(vmos, abs(v(xdut.xhold.lostb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.swm)-v(xdut.xhold.en)))
 let vmos = mx(vmos, abs(v(xdut.xhold.swm)-v(vdig)))
 let vmos = mx(vmos, abs(v(xdut.xhold.en)-v(vdig)))
