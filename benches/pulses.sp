@@ -76,6 +76,12 @@ let ratio_after = eb_after / dvbe
 echo "core_before_of_design = $&ratio_before"
 echo "core_after_of_design = $&ratio_after"
 
+* minimum standby: the core is back at half its current this long after the 50 ns pulse rose
+let eb_half = dvbe / 2
+meas tran back when v(xdut.xbias.eb)=eb_half rise=1 from=2.3u
+let min_standby_us = (back - 2.2u) * 1e6
+echo "min_standby_us = $&min_standby_us"
+
 * largest npn13G2 VCE
 * probes begin: hbt
 let vce = 0 * time
