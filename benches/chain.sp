@@ -39,17 +39,19 @@ xrload if_p if_n 0 rppd w=0.5u l=19u b=0
 xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
-* operating point from the receiver's starting guess, small gmin and node shunts
+* small gmin and node shunts for the operating point
+* KLU in place of Sparse: the same figures in about three quarters of the CPU time
+* (CPU time, solver). Not in a .noise deck, where KLU is known to fail.
 * Transient: trapezoidal steps of at most 5 ps (11 a period at 17.21 GHz). Against
 * Gear steps of 2 ps and 30 ns of settling this moved conversion gain and the
-* rejection of mismatch samples by 0.16 dB or less at tt and slow (README, CPU
-* time). Trapezoidal runs from 2 to 8 ps suggest that Gear's damping at 17 GHz had
+* rejection of mismatch samples by 0.16 dB or less at tt and slow (CPU time, chain
+* settings). Trapezoidal runs from 2 to 8 ps suggest that Gear's damping at 17 GHz had
 * cost about 0.1 to 0.5 dB of those figures at 2 ps.
-* One transient carries both tones (README, chain settings): the image tone settles
+* One transient carries both tones (CPU time, chain settings): the image tone settles
 * for 15 ns and its IF is read over one whole IF period ending at tswitch; the
 * wanted tone settles for 10 ns and its IF is fitted over half an IF period
 * (benches/ifdft.py). One operating point and 175 ns instead of two of each and 230 ns.
-.options method=trap reltol=1e-3 gmin=1e-10 rshunt=1e10 noopiter
+.options method=trap reltol=1e-3 gmin=1e-10 rshunt=1e10 klu
 
 .control
 set num_threads=1
@@ -83,17 +85,16 @@ save v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
 * probes end
 
 * operating point
-* Newton starts from the receiver's guess (benches/rx_nodeset.inc). Where it and the
-* stepping fail, a 2 us supply ramp lands on the biased state. After such a ramp
-* ngspice-45 leaves every source at 0 V for the next analysis, so the transient starts
-* from a reset and checks the bias on its own. The ramp's step is 0.5 ns: with 2 ns
-* the ramp stopped on 'timestep too small' at fast and at one fast mismatch sample,
-* and with 1 ns at another, while 0.5 ns found the operating point of all 28 runs
-* that CI makes.
-optran 1 1 1 0.5n 4u 2u
+* Newton starts from the receiver's guess (benches/rx_nodeset.inc), then gmin stepping,
+* and where both fail a 2 us supply ramp lands on the biased state. Source stepping
+* never found this operating point, so it is left out. optran comes after reset, which
+* throws away its first three settings: in the other order this deck ran without Newton
+* and with source stepping. The ramp's step is 0.5 ns: with 2 ns the ramp stopped on
+* 'timestep too small' at fast and at one fast mismatch sample, and with 1 ns at another.
+reset
+optran 1 1 0 0.5n 4u 2u
 
 * image tone, then the wanted tone
-reset
 tran 5p 175n 10n 5p
 let ifout = v(if_p) - v(if_n)
 wrdata if_out.txt ifout

@@ -15,7 +15,7 @@ period, so DC and every IF harmonic fall out exactly; the image IF is small and
 rides on the second IF harmonic, which a shorter window cannot separate.
 Wanted: least squares of DC, the IF tone and its second harmonic over half an IF
 period, trapezoid-weighted.  Against a whole-period DFT of the same records this
-moved conversion gain by 0.06 dB or less at tt and slow (README, chain settings).
+moved conversion gain by 0.06 dB or less at tt and slow (CPU time, chain settings).
 """
 import math
 import os

@@ -30,7 +30,7 @@ xrload if_p if_n 0 rppd w=0.5u l=19u b=0
 xcload_p if_p 0 cap_cmim w=36.5u l=36.5u
 xcload_n if_n 0 cap_cmim w=36.5u l=36.5u
 
-.options method=trap reltol=1e-3 gmin=1e-10 rshunt=1e10 noopiter
+.options method=trap reltol=1e-3 gmin=1e-10 rshunt=1e10 klu
 
 .control
 set num_threads=1
@@ -41,8 +41,8 @@ save v(if_p) v(if_n) v(xdut.rf) i(vbias_pin)
 
 * operating point and transient as in the chain testbench
 * 15 ns of settling, then half an IF period for the fit.
-optran 1 1 1 0.5n 4u 2u
 reset
+optran 1 1 0 0.5n 4u 2u
 tran 5p 65.1n 10n 5p
 meas tran icc_bias avg i(vbias_pin) from=15n to=65n
 if icc_bias > -0.2m

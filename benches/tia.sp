@@ -94,7 +94,7 @@ save hold xbias.eb xbias.st vbias_pin#branch vopen_pin#branch vclosed_pin#branch
 * loop sees only its own injection. Against four separate analyses at tt and 85 C,
 * with the drawn core, this moved the differential phase margin by 0.03 deg and
 * left the common-mode margin, both loop gains and the transimpedance unchanged
-* (README, TIA settings), for two ramps fewer.
+* (CPU time, TIA settings), for two ramps fewer.
 * The ramp that left a sound state leads the next analysis, because the same ramp
 * gives the same state (at tt and -20 C the 1 ns ramp gives gpi at 7 times ib/VT).
 set ramp_steps = ( 4n 3n 1n 0.5n 0.25n )

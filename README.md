@@ -31,7 +31,8 @@ extracted netlist. Only the I channel is built in this release.
 doc/datasheet.md is the datasheet for the engineer who integrates the block. The design
 reasoning, block by block, is in the cell files. doc/design_review.rst keeps
 the review of the plan and of the first circuits, and doc/notes/ holds each design
-failure met on the way, with its cause and fix.
+failure met on the way, with its cause and fix. doc/cpu_time.md holds the CPU time of CI
+and the simulator settings chosen to keep it within budget.
 
 ## Standby and supplies
 
@@ -217,123 +218,24 @@ every crossing.
 
 ## CPU time
 
-| Testbench | CPU time at tt | Measured by | Runs in CI |
+CI's user CPU time must stay at 160 CPU minutes or less, because CI may run on a 2-core
+machine with a 120-minute limit. Run P, the CI run before the chain's operating point and
+solver were reworked, took 196 CPU minutes, 86% of them in the chain. Every time below is
+the user time of runs made with other simulations sharing the machine, as in CI. How each
+was measured, the figures before and after, and the history of the CI runs and of the
+chain and tia settings are in the document CPU time (doc/).
+
+| Testbench | CPU time | Runs in CI | Run |
 |---|---|---|---|
-| chain | about 200 to 240 s a run | wall time of `signoff sim signoff/rx.toml chain --corner tt -j 2` at commit 7e566a0 (tt 202 s, with three other simulations running); 232 to 496 s a run in run J with eight running together, slow the longest | 28: tt, slow and fast, 8 samples at each, fast at -20 C |
-| lna | 45 s a run | user time of `signoff sim signoff/rx.toml lna --corner tt` (-20 and 85 C, 90 s together) at commit 5a69353 | 6 |
-| power | about 21 s a run | user time of `signoff sim signoff/rx.toml power` (4 runs, 85 s) at commit 53ea0e8 | 4, and 3 for the planted fault |
-| sequence | about 20 s a run | user time of `signoff sim signoff/rx.toml sequence` (3 runs, 61 s) at commit 53ea0e8 | 3 |
-| model | 430 to 750 s a corner: LNA 33 to 78 s, conversion stage 266 to 441 s, the chain's wanted tone 135 to 234 s | wall time of the model runs in run K (tt 624 s, slow 753 s, fast 434 s) with eight simulations running; 491 s, 712 s and 534 s in run O | 3 |
-| tia | about 100 s a run | user time of `signoff sim signoff/rx.toml tia --corner tt -j 1` (-20 and 85 C, 202 s together) at commit fb57c9a; in run O the six tia runs took 79 to 117 s of wall time each (572 s together, against 1087 s in run J), because the 4 ns first ramp step now gives a sound operating point at once | 6 |
+| chain | 89 s a run on average (129 s before) | 28: tt, slow and fast, 8 samples at each, fast at -20 C | C2 (C0) |
+| model | 193 s a corner at tt | 3 | M0 |
+| tia | 81 s for both temperatures at tt | 6 | T0 |
+| lna | 84 s for the six runs | 6 | L1 |
+| power | about 21 s a run | 4, and 3 for the planted fault | commit 53ea0e8 |
+| sequence | about 20 s a run | 3 | commit 53ea0e8 |
 
-Run O, `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone of commit fb57c9a with
-nothing else running, took 30 min 20 s of wall time and ended green, 20 s over the budget
-(its user CPU time was not recorded). Run P, the same command on commit 4cc7d8e (the same
-cells and testbenches, with the documents of run O), took 27 min 33 s of wall time and
-196 min 26 s of user CPU time, ended green with both configurations in SIGNOFF PASS and
-gave the same figure in every row. The budget is met in run P, with under 3 minutes to
-spare and a run-to-run spread on this machine of the same size. The chain's 28 runs took 10100 s of wall time together (244 to 531 s each), the
-model 1737 s and the tia 572 s; the rx sign-off's spec step took 1724 s. The CI run that
-landed commit b1ac9e3 took 1531 s (25 min 31 s) on CI's machine, where run N of the same
-commit took 31 min 7 s here.
-
-Run K, `bash .ci/run` in a fresh clone of commit 0fcef12 with nothing else running, took
-34 min 39 s of wall time and 240 min 50 s of user CPU time and ended green, missing the
-30-minute budget, which then stood on signoff/pending until run P. The model added
-1813 s of run time (its three corners took 624, 753 and 434 s), but the chain's 28 runs
-also took 10873 s together against 8957 s in run J with the same decks, and the short
-sequence runs 28 to 30 s against 18 to 20 s, so the same work ran slower than in run J. Run J, the CI run of commit 7e566a0 (before the model), took 24 min
-5 s and 173 min 10 s, and run H (commit 0f371f3) 42 min 54 s and 277 min 32 s. The chain
-took 8957 s in run J against about 13900 s in run H, and the tia runs 1087 s against
-2372 s; the two changes that did it are described below. Had the chain run as fast as
-in run J, run K would still have taken about 30 minutes. Run L, the CI run of commit
-2961622 (run K's files with a stricter record reader in benches/ifdft.py), took 32 min 41 s
-and 225 min 49 s of user CPU time, ended green with the same last lines, and gave the same
-figures.
-
-### Chain settings
-
-The chain dominates CI: 28 runs (tt, slow and fast, eight mismatch samples at each, and
-fast at -20 C), each of two transients of the whole receiver on the extracted core. CI of
-commit f7e9907 took 74 minutes, 73 of them in the chain, with Gear steps of at most 2 ps
-and 30 ns of settling. The transients were then shortened, and each change was first
-shown to move conversion gain and the rejection of mismatch samples by less than 0.2 dB
-at tt and slow. The nominal rejection at every corner is the floor of a symmetric
-netlist (86 to 100 dB with any of these settings) and moves by several dB with any
-solver setting, so it is not a measure of the settings.
-
-| Settings | tt gain | tt sample 1 gain, rejection | tt sample 4 gain, rejection | slow gain | slow sample 1 gain, rejection | slow sample 4 gain, rejection | Run |
-|---|---|---|---|---|---|---|---|
-| Gear, 2 ps, 30 ns settling (before) | 40.371 | 39.124, 51.577 | 39.331, 38.359 | 38.900 | 37.425, 51.448 | 37.408, 37.610 | S0 |
-| trapezoidal, 2 ps, 30 ns | | | 39.482, 38.546 | | | | S1 |
-| trapezoidal, 4 ps, 30 ns | 40.474 | | 39.435, 38.496 | 39.006 | | 37.515, 37.725 | S1 |
-| trapezoidal, 4 ps, 20 ns | | | 39.434, 38.492 | | | 37.514, 37.726 | S1 |
-| trapezoidal, 5 ps, 20 ns | 40.433 | 39.191, 51.718 | 39.391, 38.443 | 38.948 | 37.474, 51.603 | 37.452, 37.536 | S1 |
-| trapezoidal, 6 ps, 30 ns | 40.375 | | 39.331, 38.361 | 38.868 | | 37.368, 37.283 | S1 |
-| trapezoidal, 8 ps, 30 ns | | | 39.202, 38.094 | | | 37.184, 36.693 | S1 |
-| Gear, 3 ps, 30 ns | 40.044 | | 38.998, 37.910 | | | 37.028, 36.918 | S1 |
-| trapezoidal, 5 ps, 20 ns, TIA holds on vref | | | 39.406, 38.444 | | | 37.483, 37.547 | S2 |
-| trapezoidal, 5 ps, 15 ns, TIA holds on vref | | | 39.405, 38.438 | | | 37.482, 37.541 | S2 |
-| the same, CI of commit 0f371f3 | 40.449 | 39.210, 51.690 | 39.405, 38.438 | 38.969 | 37.500, 51.620 | 37.484, 37.540 | H |
-| one transient, image tone then wanted tone, wanted fitted over half a period (this release) | 40.418 | 39.181, 51.664 | 39.351, 38.384 | 38.967 | 37.499, 51.620 | 37.457, 37.515 | S3, J |
-
-Gains and rejections in dB. S0 is the CI run of commit f7e9907. S1 are scratch copies of
-the decks that S0 wrote, with only the method, step and settling changed and the same
-post-processing. S2 are scratch copies of the decks of the CI run of commit 53ea0e8,
-whose TIA input holds return to vref, with only the settling changed. With trapezoidal
-steps of 5 ps and 20 ns of settling every figure moved by 0.16 dB or less against S0 (the
-largest, the rejection of slow sample 1, by 0.155 dB), and going from 20 to 15 ns moved
-none by more than 0.006 dB. 6 ps moved the rejection of slow sample 4 by 0.33 dB and was
-refused. The trapezoidal figures converge as the step shrinks, while Gear's damping at
-17 GHz lowered both figures by about 0.1 to 0.5 dB at 2 ps, so the present figures are
-closer to the converged ones than the earlier ones were. The same scratch runs put the
-CPU time of one chain run at tt at about 360 s with 5 ps steps against about 900 s
-before; both under a full machine. A tolerance of 2e-3 instead of 1e-3, or vntol of
-10 uV, saved nothing measurable, and neither did abstol of 1 nA: the transient takes
-about 3.7 Newton iterations at each of its 23000 points, whatever the tolerance.
-
-That left the length of the record. Until run H each chain run made two transients of
-115 ns, one a tone, each with its own supply-ramp operating point (about 40 s at tt).
-Now one transient carries both tones: the image tone (8.61 GHz) from the start, ended
-after exactly 990 of its periods (114.98 ns) by an inverted copy of itself, and the wanted
-tone (17.21 GHz) from that instant. The image tone's IF is read as before, by a DFT over
-the whole IF period before the switch, because it rides on a 20 MHz product (the image
-tone's second harmonic on the LO's second harmonic) of 0.25 to 0.36 mV, which a shorter
-window cannot separate from a 1 mV tone. The wanted tone's IF, 70 to 120 mV, is fitted
-over half an IF period from 10 ns after the switch, with DC and the IF's second harmonic
-in the fit. The record is 175 ns with one operating point instead of 230 ns with two.
-Row S3 holds scratch runs of this deck on the decks of run H (tt, tt sample 4, slow
-samples 1 and 4, with a 230 ns record from which each window was read): the whole-period
-DFT of the wanted tone after the switch agreed with run H within 0.003 dB, and the
-half-period fit moved conversion gain and rejection by 0.055 dB or less (0.095 dB with
-5 ns of settling, 0.04 dB with 15 ns). Against the decks of run H, the fit alone on the
-first half period of the wanted run moved them by 0.04 dB or less over all 28 runs,
-while a half-period fit of the image tone moved the rejection of some samples by more
-than 1 dB, so it was refused. Run J gave the same figures as S3 in every digit, and
-the row's tt sample 1 and slow figures are from run J alone.
-
-### TIA settings
-
-The tia testbench measures each loop with Tian's two injections, so it used to solve
-four loop analyses and one transimpedance analysis, each on its own supply-ramp
-operating point (the ngspice-45 trap above makes each analysis start from a reset). The
-differential quantities are the odd part of the two halves and the common-mode ones the
-even part, so the differential and common-mode voltage injections now share one analysis
-and the two current injections another. On this bench the two halves differ only by the
-extracted core's wiring. Against four separate analyses the shared ones moved the
-differential phase margin by 0.028 deg at tt and 85 C and by 0.027 deg at tt and
--20 C, and left the common-mode margin, both loop gains at 10 kHz and the
-transimpedance unchanged in every printed digit (scratch runs on the decks of run H).
-When a ramp step leaves the input pair's gpi unsound, the step that worked leads the
-next analysis, because the same ramp gives the same state: at tt and -20 C every 1 ns
-ramp gave gpi at 7.04 times ib/VT.
-
-| tt | DM margin | CM margin | Transimpedance | Run |
-|---|---|---|---|---|
-| 85 C, five analyses | 90.441 deg | 86.301 deg | 3554.35 ohm | H |
-| 85 C, three analyses | 90.413 deg | 86.301 deg | 3554.35 ohm | J |
-| -20 C, five analyses | 88.927 deg | 82.078 deg | 3536.52 ohm | H |
-| -20 C, three analyses | 88.900 deg | 82.078 deg | 3536.52 ohm | J |
+With the chain at 0.70 of its former time, run P would take about 146 CPU minutes. No CI
+run was made on this change.
 
 ## Model
 
@@ -362,7 +264,7 @@ tone alone, through the corner's header and netlist, so every parameter comes fr
 same corner and the extracted core, and it fails when a deck or a figure fails. It
 prints cg_error_db against that chain run, iip3_dbm and nf_db, with the stage figures
 beside them. A corner took 8 to 12 minutes in run O, most of it in the conversion stage's
-transient (section CPU time).
+transient (CPU time, where the time goes).
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -454,7 +356,9 @@ installs.
 `python3 tools/probes.py` rewrites the device-voltage probes of the power, chain,
 sequence and slow-ramp testbenches after a cell changes, and `make test` fails when they
 are stale. `python3 tools/nodeset.py` writes benches/rx_nodeset.inc, the receiver's
-starting guess for Newton, from a supply ramp at tt.
+starting guess for Newton and gmin stepping, from a supply ramp at tt. Run it too after
+a cell changes and commit the guess with the cell: a stale guess leaves every figure
+sound but sends more chain runs to the slow supply ramp.
 
 ## Integration
 
