@@ -27,11 +27,6 @@ vbreak xdut.xbias.ca 0 dc 0
 * itl2 at 500: with the first-cut start-up (xmst 0.5 um by 1 um) at ff in the cold, the
 * default 50 iterations stopped the sweep at ca = 2 mV after every stepping had failed.
 .option method=gear reltol=1e-4 itl2=500
-
-* standby latch enabled
-* The minimum-standby latch in standby_hold, like any latch, also has a balanced DC
-* solution, where Newton landed at tt with vdig 1.32 V. The guess starts it enabled.
-.nodeset v(xdut.pd_core)=0 v(xdut.xhold.rested)=0 v(xdut.xhold.keep)={vdig}
 .save i(vbreak) v(vcc) v(vdig) v(xdut.xbias.eb) v(xdut.xbias.st) v(xdut.vdig_on) v(xdut.pd_core)
 
 .control

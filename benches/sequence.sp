@@ -54,16 +54,17 @@ xcifn if_n 0 cap_cmim w=36.5u l=36.5u
 + v(xdut.xbias.st) v(xdut.xbias.vb) v(xdut.xcore.vbias) v(xdut.xcore.xmix_bleed)
 + v(xdut.xcore.xmix_csink) v(xdut.xcore.xmix_egm) v(xdut.xcore.xmix_eref) v(xdut.xcore.xmix_esink)
 + v(xdut.xcore.xmix_pgate) v(xdut.xcore.xmix_rsw) v(xdut.xcore.xmix_rswg) v(xdut.xcore.xmix_x)
-+ v(xdut.xcore.xmix_xrep) v(xdut.xhold.d2) v(xdut.xhold.en) v(xdut.xhold.keep) v(xdut.xhold.keepn)
-+ v(xdut.xhold.latch) v(xdut.xhold.lost) v(xdut.xhold.lostb) v(xdut.xhold.lostr) v(xdut.xhold.nand)
-+ v(xdut.xhold.pd_coreb) v(xdut.xhold.pdb) v(xdut.xhold.ready) v(xdut.xhold.request)
-+ v(xdut.xhold.requestb) v(xdut.xhold.rested) v(xdut.xhold.restedb) v(xdut.xhold.swm)
-+ v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.e1) v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0)
-+ v(xdut.xlna.n1) v(xdut.xlna.p1) v(xdut.xlna.p2) v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1)
-+ v(xdut.xlo.cs2) v(xdut.xlo.ecs_n) v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1)
-+ v(xdut.xlo.es2) v(xdut.xlo.pgate) v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode)
-+ v(xdut.xtia.xamp.diode) v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p)
-+ v(xdut.xtia.xamp.eib) v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p)
++ v(xdut.xcore.xmix_xrep) v(xdut.xhold.clear) v(xdut.xhold.clearb) v(xdut.xhold.clearn)
++ v(xdut.xhold.coren) v(xdut.xhold.d2) v(xdut.xhold.delayed) v(xdut.xhold.en) v(xdut.xhold.lost)
++ v(xdut.xhold.lostb) v(xdut.xhold.lostr) v(xdut.xhold.nand) v(xdut.xhold.pdb) v(xdut.xhold.ready)
++ v(xdut.xhold.request) v(xdut.xhold.requestb) v(xdut.xhold.rested) v(xdut.xhold.restedb)
++ v(xdut.xhold.restedq) v(xdut.xhold.swm) v(xdut.xlna.b2) v(xdut.xlna.c1) v(xdut.xlna.e1)
++ v(xdut.xlna.e4) v(xdut.xlna.ed) v(xdut.xlna.n0) v(xdut.xlna.n1) v(xdut.xlna.p1) v(xdut.xlna.p2)
++ v(xdut.xlo.c_n) v(xdut.xlo.c_p) v(xdut.xlo.cs1) v(xdut.xlo.cs2) v(xdut.xlo.ecs_n)
++ v(xdut.xlo.ecs_p) v(xdut.xlo.eref) v(xdut.xlo.es1) v(xdut.xlo.es2) v(xdut.xlo.pgate)
++ v(xdut.xlo.top) v(xdut.xlo.vlob) v(xdut.xtia.xamp.cascode) v(xdut.xtia.xamp.diode)
++ v(xdut.xtia.xamp.dsw) v(xdut.xtia.xamp.eerr_n) v(xdut.xtia.xamp.eerr_p) v(xdut.xtia.xamp.eib)
++ v(xdut.xtia.xamp.enref) v(xdut.xtia.xamp.error_n) v(xdut.xtia.xamp.error_p)
 + v(xdut.xtia.xamp.etail) v(xdut.xtia.xamp.gate) v(xdut.xtia.xamp.load) v(xdut.xtia.xamp.mirror)
 + v(xdut.xtia.xamp.tail) v(xdut.xtia.xamp.vref) v(xdut.xtia.xamp.vsw)
 * probes end
@@ -209,51 +210,57 @@ let vmos = mx(vmos, abs(v(xdut.xhold.request)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.restedq)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.coren)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.coren)))
 let vmos = mx(vmos, abs(v(xdut.xhold.requestb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
-let vmos = mx(vmos, abs(v(xdut.xhold.latch)-v(xdut.xhold.keep)))
-let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.restedb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.keepn)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keepn)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keepn)-v(xdut.xhold.restedb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
-let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.coren)))
+let vmos = mx(vmos, abs(v(xdut.xhold.coren)-v(xdut.xhold.restedq)))
+let vmos = mx(vmos, abs(v(xdut.xhold.coren)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)))
 let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.clear)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)))
 let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
 let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
 let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.xhold.delayed)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.delayed)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.xhold.clearn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.clearn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearn)-v(xdut.xhold.delayed)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.delayed)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)-v(xdut.xhold.clearb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)-v(xdut.xhold.clearb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
@@ -552,51 +559,57 @@ let vmos = mx(vmos, abs(v(xdut.xhold.request)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keep)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.restedq)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.requestb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.coren)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.latch)))
+let vmos = mx(vmos, abs(v(xdut.xhold.requestb)-v(xdut.xhold.coren)))
 let vmos = mx(vmos, abs(v(xdut.xhold.requestb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
-let vmos = mx(vmos, abs(v(xdut.xhold.latch)-v(xdut.xhold.keep)))
-let vmos = mx(vmos, abs(v(xdut.xhold.latch)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.restedb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)-v(xdut.xhold.keepn)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keep)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.xhold.keepn)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keepn)-v(xdut.xhold.restedb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.keepn)))
-let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
-let vmos = mx(vmos, abs(v(xdut.pd_core)))
-let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
-let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)-v(xdut.vdig_on)))
-let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.coren)))
+let vmos = mx(vmos, abs(v(xdut.xhold.coren)-v(xdut.xhold.restedq)))
+let vmos = mx(vmos, abs(v(xdut.xhold.coren)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)))
 let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
-let vmos = mx(vmos, abs(v(xdut.xhold.pd_coreb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.xhold.clear)))
+let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)))
 let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
 let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.rested)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.xhold.rested)))
 let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
 let vmos = mx(vmos, abs(v(xdut.xhold.rested)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)-v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedq)))
+let vmos = mx(vmos, abs(v(xdut.xhold.restedb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.xhold.delayed)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.delayed)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.xhold.clearn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)-v(xdut.xhold.clearn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.request)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearn)-v(xdut.xhold.delayed)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearn)))
+let vmos = mx(vmos, abs(v(xdut.xhold.delayed)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)-v(xdut.xhold.clearb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)-v(xdut.vdig_on)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)-v(xdut.xhold.clearb)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clear)))
+let vmos = mx(vmos, abs(v(xdut.xhold.clearb)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.pd_core)))
 let vmos = mx(vmos, abs(v(xdut.xbias.pdb)-v(xdut.vdig_on)))
 let vmos = mx(vmos, abs(v(xdut.pd_core)-v(xdut.vdig_on)))

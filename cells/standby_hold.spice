@@ -77,27 +77,34 @@ xmrqn requestb request gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 * minimum standby
 * A standby that ends before the blocks have reached their held state leaves the TIA's
 * reference and the mixer's quad bias a VBE low, and the sinks then restart before the
-* sources. pd_core therefore stays high until the rest timer has run, about as long as
-* the power-on standby, and after a longer standby it follows pd at once.
-* pd_core = request or (pd_core and not rested)
-xmqp1 pd_core requestb vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
-xmqp2 pd_core keep vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
-xmqn1 pd_core requestb latch gnd sg13_lv_nmos w=0.6u l=0.5u
-xmqn2 latch keep gnd gnd sg13_lv_nmos w=0.6u l=0.5u
-xmkp1 keep pd_core vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
-xmkp2 keep restedb vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
-xmkn1 keep pd_core keepn gnd sg13_lv_nmos w=0.6u l=0.5u
-xmkn2 keepn restedb gnd gnd sg13_lv_nmos w=0.6u l=0.5u
-
+* sources. Every rising request therefore clears the rest timer, and pd_core stays high
+* until the timer has run again, about as long as the power-on standby. After a longer
+* standby pd_core follows pd at once. The timer is cleared by an edge, not held by a
+* latch, so the receiver has one DC state with pd low.
+* pd_core = request or not rested
+xmcp1 pd_core requestb vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmcp2 pd_core restedq vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmcn1 pd_core requestb coren gnd sg13_lv_nmos w=0.6u l=0.5u
+xmcn2 coren restedq gnd gnd sg13_lv_nmos w=0.6u l=0.5u
 xcpd_core pd_core gnd cap_cmim w=8u l=8u               ; 0.1 pF, about the line to the bias cell
 
-* rest timer, charged in standby and cleared at once when enabled
-xmcbp pd_coreb pd_core vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
-xmcbn pd_coreb pd_core gnd gnd sg13_lv_nmos w=0.3u l=0.5u
-xmtp rested pd_coreb vdig_on vdig_on sg13_lv_pmos w=0.15u l=20u   ; about 0.3 uA into the 1 pF below
-xmtn rested pd_coreb gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+* rest timer, charged always and cleared for about 30 ns as a request rises
+xmtp rested gnd vdig_on vdig_on sg13_lv_pmos w=0.15u l=20u   ; about 0.3 uA into the 1 pF below
+xmtn rested clear gnd gnd sg13_lv_nmos w=1u l=0.5u
 xcrested rested gnd cap_cmim w=26u l=26u
 xmrsp restedb rested vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
 xmrsn restedb rested gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+xmrqp2 restedq restedb vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmrqn2 restedq restedb gnd gnd sg13_lv_nmos w=0.3u l=0.5u
+
+* clear = request and requestb delayed by 30 ns
+xrdelay requestb delayed gnd rppd w=0.5u l=190u b=0  ; 100 kohm
+xcdelay delayed gnd cap_cmim w=14u l=14u              ; 0.3 pF
+xmclp1 clearb request vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmclp2 clearb delayed vdig_on vdig_on sg13_lv_pmos w=0.3u l=0.5u
+xmcln1 clearb request clearn gnd sg13_lv_nmos w=0.6u l=0.5u
+xmcln2 clearn delayed gnd gnd sg13_lv_nmos w=0.6u l=0.5u
+xmcip clear clearb vdig_on vdig_on sg13_lv_pmos w=0.6u l=0.5u
+xmcin clear clearb gnd gnd sg13_lv_nmos w=0.3u l=0.5u
 
 .ends standby_hold

@@ -6,10 +6,10 @@ Without a minimum standby, two devices were overstressed at every corner. The TI
 
 We looked at clamps on error_n and X and at faster switch gates first. The error nodes run at 0.4 to 0.5 V and X at 0.52 V at slow, so a clamp that stays clear of them protects nothing at 1.89 V, and the blocks have no fast signal for their switches without new ports on the drawn core.
 
-The fix is a minimum standby in standby_hold. pd_core is now the output of a latch that is set by a standby request and cleared only when the request has gone and a rest timer has run. The timer charges 1 pF through a starved PMOS while pd_core is high, and is cleared at once when it falls, so a standby of any length ends after the timer has run, about as long as the power-on standby, while after a standby longer than that pd_core follows pd at once and bias settling from the DC standby state is unchanged. With it the pulse testbench gives at most 1.491 V on an HBT and 1.573 V on a MOS at the CI corners at -20 and 85 C.
+The fix is a minimum standby in standby_hold. A rest timer charges 1 pF through a starved PMOS at all times, and is cleared for about 30 ns as each standby request rises. pd_core is the request or the timer not yet run, so a standby of any length lasts until the timer has run again (1.5 to 2.0 us at tt in the pulse testbench), while after a longer standby pd_core follows pd at once and bias settling from the DC standby state is unchanged. With it the pulse testbench gives at most 1.488 V on an HBT and 1.551 V on a MOS at the CI corners at -20 and 85 C.
 
-The latch's fast output edge, and later every fast standby edge, made ngspice stop on 'timestep too small' in the bias cell's xqcd (the npn13G2 self-heating node). A 100 kohm and 0.3 pF filter on pd_core removed the stop at some corners and added it at others, because a slow pd_core edge drives the bias cell's staged pd logic through its linear region, so it was taken out again. The power, sequence and pulse testbenches now step at 1 ns at most with Gear integration, and the sequence testbench sets gmin to 10 pS, without which it stopped at fast once vdig was lost. Trapezoidal steps and larger gmin or node shunts each cured some runs and broke others.
+The first version held pd_core in a latch that only the timer could clear. That worked in transients, but a latch has a balanced DC solution, and the chain's operating point landed on it at tt (pd_core at 0.5 V, the receiver not biased). Clearing the timer by an edge leaves the receiver one DC state with pd low.
 
-Like any latch, this one has a balanced DC solution. A plain operating point with pd low can land on it, so benches/rx_nodeset.inc starts the latch enabled.
+The fast standby edges made ngspice stop on 'timestep too small' in the bias cell's xqcd (the npn13G2 self-heating node). A 100 kohm and 0.3 pF filter on pd_core removed the stop at some corners and added it at others, because a slow pd_core edge drives the bias cell's staged pd logic through its linear region, so it was taken out again. The power, sequence and pulse testbenches now step at 1 ns at most with Gear integration, and the sequence testbench sets gmin to 10 pS, without which it stopped at fast once vdig was lost. Trapezoidal steps and larger gmin or node shunts each cured some runs and broke others.
 
 At ff with worst-case passives, 1.89 V and -20 C the TIA error pair still sees up to 1.59 V in the pulse testbench, because ib decays more slowly there and vref has not come back when the timer ends (signoff/pending). Figures are from `signoff sim crossings/crossings.toml pulses --corner C` on the schematic with the extracted mixer core.
