@@ -133,7 +133,7 @@ from the work that closed that review, and RB9 and RB10 from the crossings. The 
        the edge costs a quarter of vcc plus a VBE whatever vdig is. vref
        rests there too, and the TIA's wide NMOS mirrors became npn mirrors.
      - hbt_vce_standby and hbt_vce_standby_cold, and the crossings with vdig
-       at 1.08 and 1.32 V against 1.71 and 1.89 V (README, Crossings)
+       at 1.08 and 1.32 V against 1.71 and 1.89 V (doc/crossings.md)
    * - RB2
      - With vcc at 0 V and vdig up, every hold and base tied to vdig
        forward-biased a junction into the unpowered vcc rail: 2.5 mA at tt.
@@ -199,7 +199,7 @@ from the work that closed that review, and RB9 and RB10 from the crossings. The 
        TIA inputs after a fast supply ramp (hbt_vce_ramp at tt rose from
        1.42 to 1.53 V, a row then pending, met since RB9).
      - tia_cm_phase_margin at every corner and both temperatures, and the
-       TIA crossings at 85 C (README, Crossings)
+       TIA crossings at 85 C (doc/crossings.md)
    * - RB9
      - The ladder hold carries leakage-level current, so after a 2 us supply
        ramp it sat at 0.98 V at slow instead of about 1.14 V, with the LO
@@ -215,7 +215,7 @@ from the work that closed that review, and RB9 and RB10 from the crossings. The 
        in CI run O (doc/notes, 'Enable after a fast supply ramp').
      - hbt_vce_ramp, mos_voltage_ramp, hbt_vce_sequence and
        mos_voltage_sequence at every CI corner, and the power and sequence
-       crossings (README, Crossings)
+       crossings (doc/crossings.md)
    * - RB10
      - When vcc falls under vdig at 1.32 V with pd low, the PMOS cascode
        gate line pk of the bias cell is dragged to -0.46 V and the pd

@@ -136,7 +136,17 @@ Run C2 took 2677 s of user time for its 30 runs (the 28 of CI, and tt and slow a
 same time as the first eight of C0, took 0.71 of their time. With the chain at 0.70 of its
 former time and everything else unchanged, run P's 196 CPU minutes become about 146, and
 the Q channel's quarter on the chain would bring them to about 175. On a 2-core machine
-that is about 90 minutes of wall time. No CI run was made on this change.
+that is about 90 minutes of wall time.
+
+Run Q, the CI run of commit 25ce6a6 in a fresh clone with nothing else running, measured
+it: 15 min 12 s of wall time and 103.9 minutes of user CPU time, both configurations in
+SIGNOFF PASS. That commit also carries the standby rework, whose testbenches step at 1 ns
+at most and cost more than before: in run Q a power run took 65 to 79 s, a sequence run
+147 to 175 s and a pulse run 37 to 69 s of wall time (README, Testbenches and CPU time),
+about 21 minutes for their 19 runs and the 3 fault runs together. The chain's 28 runs
+took 3677 s of wall time together (110 to 161 s each), the model 764 s, tia 274 s and lna
+116 s. On a 2-core machine 104 CPU minutes are about 55 minutes of wall time, and the Q
+channel's quarter on the chain would add about 15 CPU minutes.
 
 ## After a cell change
 
@@ -164,6 +174,7 @@ change's starting guess it was 7 of 28 (run C2).
 | M0, M1 | the model bench at tt, and its chain deck at tt, slow and fast, before and after | `signoff sim signoff/rx.toml model --corner tt --samples 0 -j 1`, and the chain deck by `ngspice -b` with the corner's header | ce09833 and this change |
 | T0 | tia at tt | `signoff sim signoff/rx.toml tia --corner tt --samples 0 -j 1` | ce09833 |
 | T1 | tia at tt by other routes and with KLU | T0's decks with the optran line or the options changed, each by `ngspice -b`, two at a time | ce09833 |
+| Q | the whole CI | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, under GNU time | 25ce6a6 |
 
 ## Runs before this change
 

@@ -4,7 +4,7 @@ The block takes a 17.21 GHz signal at its 50 ohm antenna pin and delivers a 10 M
 differential IF, mixing with the second harmonic of an 8.6 GHz LO. Because the LO runs at
 half the RF, LO leakage into the RF path mixes to 8.6 GHz and not to DC. It runs from one
 1.71 to 1.89 V supply and a 1.08 to 1.32 V logic supply, draws 19.8 mW at typical, and goes
-to standby (under 1 uA) on one pin. It is built in IHP SG13G2 on npn13G2, sg13_lv MOS, rppd,
+to standby (under 1 uA) on one pin. Either supply may come first or go away at any time. It is built in IHP SG13G2 on npn13G2, sg13_lv MOS, rppd,
 rsil and cap_cmim. Only the I channel is in this release.
 
 ```
@@ -31,8 +31,8 @@ every transistor stack inside its ratings while the block is off.
 | lo_p, lo_n | LO input | 8.6 GHz differential, 0 dBm from 50 ohm (25 ohm a pin), AC coupled inside |
 | if_p, if_n | IF output | differential, 10 MHz, for 10 kohm between them and 2 pF from each to ground |
 | vcc_bias, vcc_lna, vcc_lo, vcc_mix, vcc_tia | supply | one pin a block, tied together and decoupled outside |
-| vdig | logic supply | pd input stage and standby hold level |
-| pd | logic input | 1.2 V CMOS, high for standby |
+| vdig | logic supply | pd input and standby logic, may be off while vcc is up |
+| pd | logic input | vdig-level CMOS, high for standby, any spacing of edges |
 | gnd | ground | |
 
 ## Operating conditions
@@ -57,30 +57,36 @@ HBTs, 1.71 V, -20 C, vdig 1.08 V) and fast (ff with best-case parts, 1.89 V, 85 
 worst column is the worst over tt, slow and fast and, where stated, over the eight
 fixed-seed mismatch samples at each. The source of each figure is the whole I chain on
 transistors with the drawn mixer core extracted (chain), a block testbench on transistors
-(block), or the Python model (model). Run O is the CI run of commit fb57c9a (README,
-Results).
+with the extracted core where it holds it (block), or the Python model (model). Run Q is
+the CI run of commit 25ce6a6 (README, Results).
 
 | Parameter | Typical | Worst | Limit | Source, run |
 |---|---|---|---|---|
-| Conversion gain | 40.42 dB | 38.97 dB (slow), 36.41 dB (slow sample) | at least 30 dB | chain, O |
-| Conversion gain from the model | 40.54 dB | 39.05 dB (slow) | agrees within 1.5 dB | model, O |
-| Model against chain | 0.07 dB | 0.07 dB (tt) | at most 1.5 dB | model, O |
-| Rejection of LO plus 10 MHz (8.61 GHz) | 89.6 dB, 41.8 dB over the samples | 37.2 dB (fast sample 4) | at least 25 dB | chain, O |
-| S11, 17.1 to 17.3 GHz | -28.4 dB (85 C) | -14.1 dB (slow, 85 C) | at most -8 dB | block (LNA loaded by the mixer), O |
-| LNA noise figure at 17.2 GHz | 2.09 dB (-20 C), 2.87 dB (85 C) | 3.55 dB (slow, 85 C) | at most 5.5 dB | block, .noise, O |
-| Receiver noise figure, DSB | 3.79 dB | 4.47 dB (fast) | at most 12 dB (goal) | model, estimate from .noise, O |
-| Input IP3 | -29.7 dBm | -30.4 dBm (slow) | at least -30 dBm (goal) | model, O |
-| Input IP3, two tones | -31.0 dBm | not run | | chain, `make iip3-check` (doc/two_tone_tt.txt), commit 4f626b9, whose chain gave run O's conversion gain and power at tt |
-| Input 1 dB compression | about -40 dBm | not run | | chain, `make sweeps` (doc/sweeps_tt.csv), commit 4f626b9, whose chain gave run O's conversion gain and power at tt |
-| Supply power | 19.80 mW | 28.77 mW (fast) | at most 24 mW at tt | chain, O |
+| Conversion gain | 40.43 dB | 38.99 dB (slow), 34.81 dB (slow sample) | at least 30 dB | chain, Q |
+| Conversion gain from the model | 40.53 dB | 39.08 dB (slow) | agrees within 1.5 dB | model, Q |
+| Model against chain | 0.06 dB | 0.06 dB (tt) | at most 1.5 dB | model, Q |
+| Rejection of LO plus 10 MHz (8.61 GHz) | 88.7 dB, 39.8 dB over the samples | 35.7 dB (fast sample 4) | at least 25 dB | chain, Q |
+| S11, 17.1 to 17.3 GHz | -28.6 dB (85 C) | -14.2 dB (slow, 85 C) | at most -8 dB | block (LNA loaded by the mixer), Q |
+| LNA noise figure at 17.2 GHz | 2.09 dB (-20 C), 2.87 dB (85 C) | 3.56 dB (slow, 85 C) | at most 5.5 dB | block, .noise, Q |
+| Receiver noise figure, DSB | 3.89 dB | 4.58 dB (fast) | at most 12 dB (goal) | model, estimate from .noise, Q |
+| Input IP3 | -29.7 dBm | -30.4 dBm (slow) | at least -30 dBm (goal) | model, Q |
+| Input IP3, two tones | -31.0 dBm | not run | | chain, `make iip3-check` (doc/two_tone_tt.txt), commit 4f626b9, before the standby rework |
+| Input 1 dB compression | about -40 dBm | not run | | chain, `make sweeps` (doc/sweeps_tt.csv), commit 4f626b9, before the standby rework |
+| Supply power | 19.80 mW | 28.77 mW (fast) | at most 24 mW at tt | chain, Q |
 | Energy per bit at 10 Mbit/s | 1.98 nJ | 2.88 nJ (fast) | | from the power |
-| Standby current, all pins | 0.09 uA | 0.40 uA (fast) | at most 1 uA | block (power testbench), O |
-| Bias settling after pd falls, to 2% | 0.38 us | 0.61 us (slow) | at most 1 us | block, O |
-| IF DC offset, differential | -1.9 mV | -24.2 to +56.5 mV (fast samples) | | chain, O |
-| TIA phase margin, differential loop | 87.6 deg (-20 C) | 87.4 deg (fast, -20 C) | at least 45 deg | block, O |
-| TIA phase margin, common-mode loop | 67.4 deg (-20 C) | 67.2 deg (fast, 85 C) | at least 45 deg | block, O |
-| LO amplitude at the quad bases | 0.146 V | 0.143 V (fast) | at least 0.12 V | chain, O |
-| Largest HBT collector to emitter voltage, active | 1.32 V | 1.35 V (slow) | at most 1.5 V | chain, O |
+| Standby current, all pins, DC | 0.063 uA | 0.54 uA (fast) | at most 1 uA | block (power testbench), Q |
+| Standby current 6.5 us after a supply ramp | 0.18 uA | 0.59 uA (fast) | at most 1 uA | block, Q |
+| Bias settling after pd falls, to 2% | 0.39 us | 0.63 us (slow) | at most 1 us | block, from the DC standby state and after a ramp, Q |
+| Bias up after the start of a 2 us supply ramp | 3.45 us | 4.51 us (slow) | | block, Q |
+| Shortest standby, a 50 ns pd pulse stretched to | 1.52 us (-20 C), 2.04 us (85 C) | 6.84 us (slow) | | block (pulse testbench), Q |
+| vcc current with vdig at 0 V | 0.13 uA | 0.53 uA (fast) | at most 1 uA | block (sequence testbench), Q |
+| vdig current with vcc at 0 V | 0.003 uA | 0.038 uA (fast) | at most 1 uA | block, Q |
+| IF DC offset, differential | -1.9 mV | -36.0 to +29.3 mV over all samples | | chain, Q |
+| TIA phase margin, differential loop | 87.6 deg (-20 C) | 87.6 deg (fast, -20 C) | at least 45 deg | block, Q |
+| TIA phase margin, common-mode loop | 67.8 deg (-20 C) | 66.6 deg (fast, 85 C) | at least 45 deg | block, Q |
+| LO amplitude at the quad bases | 0.146 V | 0.143 V (fast) | at least 0.12 V | chain, Q |
+| Largest HBT collector to emitter voltage, active | 1.32 V | 1.35 V (slow) | at most 1.5 V | chain, Q |
+| Largest HBT collector to emitter voltage, standby, supply orders, pd pulses | | 1.49 V (fast) | at most 1.5 V | block, Q |
 
 The receiver noise figure is an estimate. ngspice has no periodic noise analysis, so
 the conversion stage's IF noise is taken from .noise with the LO held still. The LO
@@ -89,15 +95,18 @@ balanced one, with the four quad devices sharing the current. The stage's noise 
 counts the source's noise in both sidebands, and the receiver's follows by Friis from
 the LNA's noise factor and available gain.
 
-The IF DC offset over the mismatch samples was -18.7 to +33.3 mV at tt, -21.2 to +21.7 mV
-at slow and -24.2 to +56.5 mV at fast (run O). A following stage should be AC coupled or
-tolerate 60 mV.
+The IF DC offset over the mismatch samples was -28.4 to +11.1 mV at tt, -24.5 to -0.5 mV
+at slow and -36.0 to +29.3 mV at fast (run Q). A following stage should be AC coupled or
+tolerate that offset.
 
 ## Curves
 
 Each curve is made by tools/datasheet_plots.py (`make datasheet-png`) from the chain
 sweep at tt (tools/sweeps.py, `make sweeps`, whose results are in doc/sweeps_tt.csv) and
-the model at tt. The sweep runs outside CI, about 50 CPU minutes.
+the model at tt. The sweep runs outside CI, about 50 CPU minutes. The curves were made
+before the standby rework, which left the enabled receiver as it was: at tt run Q gave
+40.43 dB of conversion gain and 19.80 mW against 40.42 dB and 19.80 mW in run O, the CI
+run of commit fb57c9a that the curves' model run belongs to.
 
 ![conversion gain and S11 against RF frequency](datasheet_gain_s11.png)
 
@@ -120,8 +129,8 @@ Conversion gain falls by 1.7 dB when the LO drops from 0 to -3 dBm and by 4.5 dB
 
 ## Linearity
 
-The model puts the receiver's IIP3 at -29.7 dBm at tt, -30.4 dBm at slow and -29.6 dBm at
-fast (run O). The conversion stage sets it: the LNA's own IIP3 is near -3 dBm, 26 dB above the
+The model puts the receiver's IIP3 at -29.7 dBm at tt, -30.4 dBm at slow and -29.5 dBm at
+fast (run Q). The conversion stage sets it: the LNA's own IIP3 is near -3 dBm, 26 dB above the
 stage's referred to the input. Reducing the TIA's feedback resistor from 2 to 1.4 kohm
 cost 3.2 dB of gain and left the stage's input IP3 unchanged (0.120 V at the mixer input
 in both, scratch runs at tt with the extracted core), so the compression is in the mixer and not in the IF swing, and trading the
@@ -129,31 +138,51 @@ TIA's gain would buy no linearity. The two-tone check (`make iip3-check`, tones 
 and 17.25 GHz, product at 10 MHz, doc/two_tone_tt.txt) gives -31.0 dBm at tt with the
 product rising at 2.95 dB/dB between -55 and -50 dBm a tone, so the model reads 1.3 dB
 high. The two-tone check ran on commit 4f626b9, whose chain gave the same conversion gain and
-power at tt as run O. Two-tone levels of -40 dBm a tone and above are already in compression.
+power at tt as run O and run Q. Two-tone levels of -40 dBm a tone and above are already in compression.
 
 ## Standby and enable
 
 With pd high every bias current stops and every transistor stack rests on the hold, a
-four-diode ladder at three quarters of vcc made a compensated divider by 24 pF from vcc,
-which keeps every HBT under 1.5 V from collector to emitter at the three corners (1.434 V
-at fast, run O) and through a 2 us supply ramp (1.343 V). At ff with worst-case passives,
-1.89 V, -20 C and vdig 1.08 V the TIA error pair reaches 1.501 V as pd rises, which stands
-open in the sign-off (crossings, run X4). The block draws 0.09 uA at tt and 0.40 uA at
-fast. When pd falls the bias cell starts itself, and every supply pin's current is within
-2% of its final value 0.38 us later at tt and 0.61 us at slow. The LO must be off in
-standby. vdig only feeds the pd input stage and the hold switches; with vcc at 0 V it
-draws under 13 nA in either pd state.
+ladder of four diode-connected PMOS at three quarters of vcc, made a compensated divider
+by 24 pF from vcc. The PMOS run near their zero temperature coefficient, so the hold is
+0.74 to 0.77 of vcc in a DC standby of any length at every corner and crossing, and every
+HBT stays under 1.5 V from collector to emitter in standby and through enable (1.49 V at
+fast, run Q). The block draws 0.063 uA at tt and 0.54 uA at fast in a DC standby. When pd
+falls the bias cell starts itself, and every supply pin's current is within 2% of its
+final value 0.39 us later at tt and 0.63 us at slow, from a DC standby or after a ramp.
+
+After both supplies are present the bias cell stays in standby for a power-on delay, and
+the bias is up 3.45 us after the start of a 2 us supply ramp at tt (2.93 us at fast, 4.51
+us at slow). A standby shorter than a rest timer of about the same length is stretched to
+it, so that every block reaches its held state before it is enabled again: a 50 ns pd
+pulse keeps the block in standby for 1.5 to 2.0 us at tt and up to 6.8 us at slow. After
+a longer standby the block enables as soon as pd falls.
+
+vdig only feeds the standby logic. While it is missing or below 0.69 to 0.88 V, that logic
+runs from the hold and keeps the block in standby, so vcc then draws 0.13 uA at tt and
+0.53 uA at fast, and the vdig pin carries at most 1.4 nA. With vcc at 0 V, vdig draws at
+most 38 nA in either pd state. The LO must be off in standby.
+
+## Supply rejection
+
+vcc ripple reaches the IF as a differential error only through mismatch, and the hold
+follows vcc at about 0.85 above 0.5 MHz. doc/supply_rejection.md gives the transfer from
+vcc ripple to the IF, the hold and every bias and supply current from 10 kHz to 20 MHz,
+nominal and over two mismatch samples at tt and fast, and the limit below.
 
 ## Integration
 
-- vdig must be valid before vcc rises. vcc may then rise and fall in either pd state.
-- Tie the five vcc pins together outside the block and decouple them there.
+- vcc and vdig may rise and fall in any order and in either pd state. With either at 0 V
+  the block stays in standby and each pin draws only leakage.
+- Tie the five vcc pins together outside the block and decouple them there. Keep the
+  ripple on vcc under 10 mV peak from 10 kHz to 10 MHz and 5 mV peak from 10 to 20 MHz
+  (doc/supply_rejection.md).
+- pd may toggle at any spacing. A standby shorter than the rest timer is stretched to it.
 - Supply ramps of 2 us and 200 us have been simulated, and both end biased with every
-  device inside its ratings (the 2 us ramp at the three corners and every crossing, the
-  200 us ramp at slow, fast and ss at 85 C; runs O and X4). Faster ramps have not been
-  simulated.
+  device inside its ratings at the CI corners (run Q for 2 us; the 200 us ramp in run X4,
+  on the cells before the standby rework). Faster ramps have not been simulated.
 - Drive the LO at 0 dBm, and keep it off in standby.
-- The IF output carries up to 30 mV of differential DC offset.
+- The IF output carries up to 36 mV of differential DC offset (run Q, over the samples).
 
 ## Changes from the 2.5 V original
 

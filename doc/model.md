@@ -1,5 +1,12 @@
 # The receiver model
 
+In run Q, the CI run of commit 25ce6a6 (README, Results), the model's conversion gain was
+40.53 dB at tt and 39.08 dB at slow against the chain's wanted tone at 40.48 and 39.03 dB,
+so model_agreement was at most 0.057 dB, and the model gave a receiver noise figure of
+3.89 dB at tt (4.58 dB at fast, an estimate from .noise) and an IIP3 of -29.7 dBm at tt and
+-30.4 dBm at slow. The rest of this page describes the model and gives its figures from
+run O, before the standby rework.
+
 model/receiver.py cascades the receiver from two stages. The LNA is a two-port: its
 Z-parameters at 50 ohm come from two ac runs of benches/model_lna.sp (a source at the
 input with the output open, and a current into the output with the input on 50 ohm),
