@@ -1,4 +1,4 @@
-* standby hold levels, vdig switched off while vcc is down, and power-on standby
+* standby hold, standby logic supply, power-on and minimum standby
 .subckt standby_hold vcc gnd vdig pd vdig_on pd_core hold mid
 
 * stack hold, a four-element ladder from vcc
