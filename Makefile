@@ -57,8 +57,8 @@ test: tools deps layout pytest probes signoff
 
 # Crossings of the specification's ranges, outside CI
 
-# Each entry is configuration:bench:corner:vdig. lna and tia run at -20 and 85 C whatever the
-# corner's temperature, and power adds its -20 C run, so corners that differ only in
+# Each entry is configuration:bench:corner:vdig. lna, tia and pulses run at -20 and 85 C
+# whatever the corner's temperature, and power adds its -20 C run, so corners that differ only in
 # temperature are run once for those benches.
 CROSSING_RUNS := \
 	crossings:power:tt:1.08,1.32 crossings:power:slow:1.32 crossings:power:fast:1.08 \
@@ -68,6 +68,9 @@ CROSSING_RUNS := \
 	crossings:sequence:fast_low:1.08,1.32 crossings:sequence:ss_bcs_cold:1.08,1.32 \
 	crossings:sequence:ss_bcs_hot:1.08,1.32 crossings:sequence:ff_wcs_hot:1.08,1.32 \
 	crossings:sequence:ff_wcs_cold:1.08,1.32 crossings:sequence:fast_cold:1.08,1.32 \
+	crossings:pulses:tt:1.08,1.32 crossings:pulses:slow:1.32 crossings:pulses:fast:1.08 \
+	crossings:pulses:fast_low:1.08,1.32 crossings:pulses:ss_bcs_hot:1.08,1.32 \
+	crossings:pulses:ff_wcs_hot:1.08,1.32 crossings:pulses:slow_hot:1.08,1.32 \
 	crossings:lna:tt:1.08,1.32 crossings:lna:slow:1.32 crossings:lna:fast:1.08 \
 	crossings:lna:fast_low:1.08,1.32 crossings:lna:ss_bcs_hot:1.08,1.32 crossings:lna:ff_wcs_hot:1.08,1.32 \
 	crossings:tia:tt:1.08,1.32 crossings:tia:slow:1.32 crossings:tia:fast:1.08 \

@@ -22,23 +22,81 @@ Note that `signoff sim` runs a testbench at every temperature that one of its ro
 
 ## Results
 
-The table of every crossing, with each figure, the command and the run that made it, is in the README, section Crossings. The runs are named there: X0 at commit b83455b for the core, and X4 on the working tree of the commit that brings the compensated hold ladder for every other testbench. Runs X1 at commit 53ea0e8, X2 at commit 06743f9 and X3 (the TIA with shared injection analyses) are described below where their misses led to a change; their figures are no longer in the table.
+Run X5 repeats the power, sequence and pulse testbenches at every crossing, and the tia
+testbench at three, on the final cells of commit 25ce6a6 (`signoff sim crossings/crossings.toml
+BENCH --corner C --at vdig=1.08,1.32 --samples 0 -j 2 --out DIR`, one folder a command,
+three commands at a time, 97 CPU minutes in all). The power testbench adds a -20 C run to
+every corner and the pulse testbench runs at -20 and 85 C, so ss_bcs_hot, ff_wcs_hot and
+fast also give ss_bcs_cold, ff_wcs_cold and fast_cold there. Every figure comes from the
+blocks' netlists with the drawn mixer core extracted. VCE is the largest npn13G2 collector
+to emitter voltage (limit 1.5 V) and MOS the largest voltage across any two sg13_lv
+terminals (limit 1.65 V). For power they are taken from the DC standby state, through
+enable and through a standby after a 2 us ramp, and "ramp" is the ramp itself.
 
-## What the misses are
+| Crossing | Testbench | Figures at vdig 1.08 V, then 1.32 V | Rows |
+|---|---|---|---|
+| tt | power | standby 0.195 and 0.171 uA, settling 0.44 and 0.36 us, VCE 1.354 and 1.355 V, MOS 1.462 and 1.539 V, ramp VCE 1.296 and 1.317 V; at -20 C VCE 1.400 and 1.396 V, MOS 1.454 and 1.584 V | all met |
+| slow at 1.32 V | power | standby 0.111 uA, settling 0.47 us, VCE 1.322 V, MOS 1.628 V, ramp VCE 1.337 V, ramp MOS 1.387 V | all met |
+| fast at 1.08 V | power | standby 0.592 uA, settling 0.33 us, VCE 1.445 V, MOS 1.564 V, ramp MOS 1.581 V; at -20 C VCE 1.484 V, MOS 1.512 V | all met |
+| fast_low | power | standby 0.516 and 0.531 uA, VCE 1.358 and 1.367 V, MOS 1.436 and 1.447 V; at -20 C VCE 1.319 and 1.321 V, MOS 1.418 and 1.536 V | all met |
+| ss_bcs_hot, ss_bcs_cold | power | 85 C: standby 0.217 and 0.180 uA, VCE 1.338 and 1.335 V, MOS 1.427 and 1.520 V; -20 C: VCE 1.292 and 1.322 V, MOS 1.410 and 1.627 V | all met |
+| ff_wcs_hot, ff_wcs_cold | power | 85 C: standby 0.635 and 0.628 uA, VCE 1.473 and 1.470 V, MOS 1.569 and 1.525 V, ramp MOS 1.591 and 1.544 V; -20 C: VCE 1.505 and 1.502 V, MOS 1.500 and 1.538 V | VCE missed at -20 C, the TIA error pair entering standby after the ramp |
+| slow_hot | power | standby 0.288 and 0.241 uA, settling 0.60 and 0.47 us, VCE 1.320 and 1.321 V, MOS 1.398 and 1.521 V | all met |
+| tt | sequence | vcc with vdig off 0.132 and 0.132 uA, VCE 1.359 and 1.360 V, MOS 1.488 and 1.488 V | all met |
+| slow at 1.32 V | sequence | 0.063 uA, VCE 1.333 V, MOS 1.533 V | all met |
+| fast at 1.08 V | sequence | 0.527 uA, VCE 1.483 V, MOS 1.579 V | all met |
+| fast_low | sequence | 0.456 and 0.456 uA, VCE 1.324 and 1.322 V, MOS 1.429 and 1.440 V | all met |
+| ss_bcs_hot | sequence | 0.109 and 0.110 uA, VCE 1.364 and 1.360 V, MOS 1.436 and 1.473 V | all met |
+| ss_bcs_cold | sequence | 0.055 and 0.056 uA, VCE 1.311 and 1.323 V, MOS 1.547 and 1.544 V | all met |
+| ff_wcs_hot | sequence | 0.540 and 0.539 uA, VCE 1.502 and 1.499 V, MOS 1.588 and 1.541 V | VCE missed at 1.08 V |
+| ff_wcs_cold | sequence | 0.214 and 0.214 uA, VCE 1.531 and 1.531 V, MOS 1.507 and 1.527 V | VCE missed |
+| fast_cold | sequence | 0.201 and 0.201 uA, VCE 1.512 and 1.511 V, MOS 1.503 and 1.522 V | VCE missed |
+| slow_hot | sequence | 0.126 and 0.127 uA, VCE 1.300 and 1.321 V, MOS 1.433 and 1.459 V | all met |
+| tt | pulses | VCE 1.401 V and MOS 1.588 V at worst over both temperatures and vdig ends | all met |
+| slow at 1.32 V | pulses | -20 C: VCE 1.322 V, MOS 1.634 V; 85 C: 1.321 V, 1.520 V | all met |
+| fast at 1.08 V | pulses | -20 C: VCE 1.489 V, MOS 1.508 V; 85 C: 1.490 V, 1.564 V | all met |
+| fast_low | pulses | VCE 1.324 to 1.367 V, MOS 1.412 to 1.538 V | all met |
+| ss_bcs_hot, ss_bcs_cold | pulses | VCE 1.292 to 1.338 V, MOS 1.407 to 1.632 V | all met |
+| ff_wcs_hot, ff_wcs_cold | pulses | -20 C: VCE 1.515 and 1.585 V, MOS 1.492 and 1.543 V; 85 C: VCE 1.475 and 1.510 V, MOS 1.586 and 1.525 V | VCE missed at -20 C and at 85 C with 1.32 V |
+| slow_hot | pulses | VCE 1.316 to 1.322 V, MOS 1.385 to 1.634 V (slow_hot at -20 C is the slow corner) | all met |
+| fast_low | tia | DM 87.5 to 89.8 deg, CM 66.1 to 76.9 deg, 3.25 to 3.27 kohm; the -20 C run at 1.08 V stopped once in a retried ramp | met where measured |
+| ff_wcs_hot, ff_wcs_cold | tia | DM 87.7 to 89.3 deg, CM 67.6 to 75.5 deg, 3.91 to 3.96 kohm | all met |
+| ss_bcs_hot, ss_bcs_cold | tia | DM 87.4 to 89.5 deg, CM 64.8 to 70.9 deg, 3.24 to 3.26 kohm | all met |
 
-In run X4 one row misses: as pd rises into standby at ff with worst-case passives, 1.89 V, -20 C and vdig 1.08 V, the TIA error pair xq5 sees 1.501 V from collector to emitter (1.499 V at vdig 1.32 V, 1.469 V at 85 C). Every ramp and sequence row holds at every crossing, the bias cell's pd inverter stays at 1.46 V when vcc falls under vdig at 1.32 V, no run stops on 'timestep too small', and the TIA testbench finds a sound operating point at every crossing, fast_low at vdig 1.32 V and -20 C included. The fixes are in doc/notes: 'Enable after a fast supply ramp' (the compensated ladder), 'The bias cell's cascode gates when vcc falls' and 'The hold capacitor and the ramp operating point'. What follows describes the earlier runs.
+Every miss in run X5 is the same device and the same event. At ff with 1.89 V, mostly at
+-20 C, the TIA error pair sees 1.50 to 1.59 V from collector to emitter as the receiver
+enters standby, or when it leaves a standby that the rest timer ended before the TIA's
+vref had come back (doc/notes, 'Short standby pulses'). They stand on signoff/pending.
 
-This section describes run X0; the misses of run X1 fall in the same three places, with the TIA error pair added at tt and at the cold crossings after the TIA's input holds moved to vref (see the note on enabling after a fast supply ramp). Most misses are device voltages at the cold crossings and at vdig 1.32 V. To find the devices, we reran the runs in question from the decks that signoff wrote, dumped every probed node and compared the terminal pairs of each device. The devices were found in the runs at vdig 1.32 V and, for ff_wcs_hot, at 1.08 V as well. The misses come from three places.
+The lna, core and chain testbenches and the 200 us ramp were not rerun on the final cells.
+Their crossings below are from runs X0 and X4, on the cells of commits b83455b and fb57c9a,
+before the standby rework, which changed the hold, the standby logic and the bias cell's
+collector clamp but no enabled block.
 
-- At -20 C the LO followers (xlo.xqf_p and xqf_n) see up to 1.72 V from collector to emitter, with the quad, the mixer cascode (xcore.xmix_xqcas) and the TIA's xq5 close behind. This happens just after the 2 us ramp in the power testbench and at the enable edge in the sequence testbench. CI runs power at tt and fast at -20 C as well, but judges only hbt_vce_standby_cold there, so it sees the ramp figure only at slow, where hbt_vce_ramp is pending. At fast and -20 C with vdig 1.32 V, which CI runs, the ramp VCE is 1.665 V.
-- When vcc falls under vdig at 1.32 V, node pk of the bias cell is pulled to about -0.46 V while pdb stays at vdig_on (1.24 V). The pd inverter (xbias.xmi3p and xmi3n) and xmpu then see 1.69 to 1.73 V at tt, ss_bcs_hot and fast_cold.
-- At ff with worst-case passives, the mixer cascode sees 1.51 V as pd rises into standby, at both temperatures.
-
-In run X0 the sequence testbench's vdig current below 0.001 uA was taken by signoff for a figure without its unit prefix and not judged. The sequence bench in signoff/rx.toml now lists vdig_off_ua in as_printed, and run X1 judged it at every crossing; every value is far inside the 1 uA limit.
-
-In run X0 the TIA stopped working at slow with vdig 1.32 V at 85 C, although its operating point passed the testbench's bias check (inputs at 1.31 V), and at fast with vdig 1.08 V and 85 C the testbench found no operating point. Both were the common-mode loop through the hold (see the note on the TIA common-mode loop through the hold), and both hold in run X2.
+| Crossing | Testbench | Figures | Rows | Run | Command |
+|---|---|---|---|---|---|
+| 1, fast_low | lna | NF 1.71 to 2.38 dB, S11 -17.4 to -14.6 dB, gain 21.8 to 22.4 dB over -20 and 85 C at both vdig | all met | X4 | `signoff sim crossings/crossings.toml lna --corner fast_low --at vdig=1.08,1.32` |
+| 2, ss_bcs_cold and ss_bcs_hot | lna | NF 1.71 to 2.42 dB, S11 -17.5 to -14.6 dB, gain 21.5 to 22.4 dB over -20 and 85 C at both vdig | all met | X4 | `signoff sim crossings/crossings.toml lna --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot and ff_wcs_cold | lna | NF 2.62 to 3.54 dB, S11 -17.6 to -14.4 dB, gain 19.5 to 20.5 dB over -20 and 85 C at both vdig | all met | X4 | `signoff sim crossings/crossings.toml lna --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 3, slow at vdig 1.32 V | lna | NF 2.63 to 3.58 dB, S11 -17.3 to -14.3 dB, gain 19.2 to 20.4 dB over -20 and 85 C | all met | X4 | `signoff sim crossings/crossings.toml lna --corner slow --at vdig=1.32` |
+| 3, fast at vdig 1.08 V | lna | NF 1.70 to 2.38 dB, S11 -17.0 to -14.3 dB, gain 21.8 to 22.5 dB over -20 and 85 C | all met | X4 | `signoff sim crossings/crossings.toml lna --corner fast --at vdig=1.08` |
+| 3, tt at both vdig | lna | NF 2.10 to 2.88 dB, S11 -30.9 to -28.7 dB, gain 20.8 to 21.5 dB over -20 and 85 C at both vdig | all met | X4 | `signoff sim crossings/crossings.toml lna --corner tt --at vdig=1.08,1.32` |
+| 1, fast_low | core | phase error 0.054 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner fast_low --at vdig=1.08,1.32` |
+| 2, ss_bcs_cold | core | phase error 0.051 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ss_bcs_cold --at vdig=1.08,1.32` |
+| 2, ss_bcs_hot | core | phase error 0.054 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ss_bcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_hot | core | phase error 0.488 deg, imbalance 0.076 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ff_wcs_hot --at vdig=1.08,1.32` |
+| 2, ff_wcs_cold | core | phase error 0.415 deg, imbalance 0.077 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner ff_wcs_cold --at vdig=1.08,1.32` |
+| 4, fast_cold | core | phase error 0.050 deg, imbalance 0.116 dB at both vdig | all met | X0 | `signoff sim crossings/core.toml core --corner fast_cold --at vdig=1.08,1.32` |
+| 5, slow_hot | chain | 1.08 V: conversion gain 36.5 dB, LO rejection 73.2 dB, power 15.41 mW, LO amplitude 0.143 V, VCE 1.340 V, MOS 1.331 V, IF offset -9.33 mV. 1.32 V: 36.5 dB, 72.3 dB, 15.46 mW, 0.143 V, 1.340 V, 1.331 V, -9.24 mV | all met | X4 | `signoff sim crossings/crossings.toml chain --corner slow_hot --samples 0 --at vdig=1.08,1.32` (`-j 4`) |
+| 5, slow_hot | chain, -20 C half (the slow corner at both vdig) | 1.08 V: conversion gain 39.0 dB, LO rejection 85.2 dB, power 13.96 mW, LO amplitude 0.147 V, VCE 1.349 V, MOS 1.112 V, IF offset -7.34 mV. 1.32 V: 38.8 dB, 85.0 dB, 13.96 mW, 0.147 V, 1.349 V, 1.320 V, -7.46 mV | all met | X4 | as above |
+| Slow ramp, slow | ramp_slow | start-up 1.0004, ramp VCE 1.096 V (at 206 us), ramp MOS 1.204 V (at 206 us), VCE 1.311 V, MOS 1.382 V, standby 0.075 uA, settling 0.61 us | all met | X4 | `signoff sim crossings/crossings.toml ramp_slow --corner slow,fast,slow_hot -j 3` (`make ramp-slow`) |
+| Slow ramp, fast | ramp_slow | start-up 1.0000, ramp VCE 1.058 V (at 206 us), ramp MOS 1.485 V (at 206 us), VCE 1.433 V, MOS 1.518 V, standby 0.401 uA, settling 0.28 us | all met | X4 | as above |
+| Slow ramp, slow_hot | ramp_slow | start-up 0.9997, ramp VCE 1.136 V (at 141 us), ramp MOS 1.399 V (at 206 us), VCE 1.201 V, MOS 1.409 V, standby 0.129 uA, settling 0.58 us | all met | X4 | as above |
 
 ## 'timestep too small'
+
+In run X5 one run stopped on 'timestep too small' in an npn13G2: one retried ramp of the tia testbench at fast_low, -20 C and vdig 1.08 V, whose next ramp step gave the figures in the table. signoff voids such a run, so its row counts as not measured there. What follows describes the earlier runs.
+
 
 No X4 run stopped. This section describes the earlier runs, whose stops moved from crossing to crossing with small changes to the netlist; in a scratch run before the bias cell's pk clamp, the sequence run at ff with worst-case passives, 1.89 V, 85 C and vdig 1.32 V stopped at 16.97 us on xqerr_n while vcc fell, and ran through with a 2 ns maximum step (VCE 1.353 V, MOS 1.541 V).
 

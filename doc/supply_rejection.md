@@ -1,7 +1,15 @@
 # Supply rejection
 
+The figures on this page are from run S1, on the cells before the standby rework. That
+rework replaced the hold's diodes by diode-connected PMOS and changed the standby logic,
+but left the enabled receiver as it was. Run S2, `make supply-rejection` on the cells of
+commit 25ce6a6, repeated the measurement on the reworked cells. Its nominal runs allowed
+102 mV of ripple up to 1 MHz, 48.8 mV from 1 to 10 MHz and 22.6 mV above at tt, and 94,
+62 and 37 mV at fast, but every run of mismatch sample 2, at tt and at fast, stopped on
+the deck's own bias check at its first frequency, so the limit still rests on run S1.
+
 Ripple on vcc reaches the enabled receiver along three paths. The stack hold is a
-four-diode ladder that carries only nanoamperes, so the 24 pF compensation capacitor of
+ladder that carries only nanoamperes, so the 24 pF compensation capacitor of
 the standby hold and the loads on the hold divide the ripple between them. The hold
 carries about half of it at 10 kHz and about 0.85 of it from 0.5 to 20 MHz. Every bias
 current comes from a PMOS mirror on vcc and every block draws its supply from vcc, so
