@@ -137,28 +137,23 @@ figures.
 
 ## Layout
 
-mixer_core is drawn by layout/mixer_core.py from the kit's PCells and written to
-build/layout/mixer_core.gds by `make layout`. It is mirror symmetric about the
-differential axis, with the quad in one row (0 and 180 outside, 90 and 270 inside, a
-shorted dummy at each end) and each polyphase branch drawn once and placed four times, so
-the four LO lines are equal by construction. It measures 54.0 by 169.0 um (9128 um2).
-signoff/mixer_core.toml checks its DRC with the kit's KLayout deck, LVS, capacitance
-extraction, the LO quadrature at the quad bases, and the planted layout fault
-(tests/faults/layout_if_riser.patch), which LVS catches. signoff/rx.toml simulates the
-extracted core in every testbench that holds it. `make layout-png` draws the image below.
+mixer_core is drawn by layout/mixer_core.py from the kit's PCells (`make layout`), mirror
+symmetric about the differential axis, 54.0 by 169.0 um. signoff/mixer_core.toml checks
+its DRC, LVS, capacitance extraction, LO quadrature and the planted layout fault
+(tests/faults/layout_if_riser.patch), and signoff/rx.toml simulates the extracted core in
+every testbench that holds it.
 
 ![mixer core layout](doc/mixer_core_layout.png)
 
 ## Sign-off
 
-The project is judged by `signoff`, the sign-off tool installed on the design machines.
-The project needs it and does not contain it. `signoff run signoff/rx.toml` runs every
-testbench at the tt, slow and fast corners, the fixed-seed mismatch samples and the
-planted circuit faults, and holds each figure to the specification's limits in
-signoff/rx.limits.toml (a copy of the locked file) and to the project's own rows in
-signoff/rx.toml. `signoff run signoff/mixer_core.toml` signs off the drawn core. Only a
-run whose last line is SIGNOFF PASS is signed off. Every row or part that is not met or
-not built yet is listed in signoff/pending with its reason, and CI prints that list.
+The project is judged by `signoff`, the sign-off tool installed on the design machines,
+which the project needs and does not contain. `signoff run signoff/rx.toml` runs every
+testbench at tt, slow and fast, the fixed-seed mismatch samples and the planted circuit
+faults against the specification's limits (signoff/rx.limits.toml, a copy of the locked
+file) and the project's own rows in signoff/rx.toml. Only a run whose last line is
+SIGNOFF PASS is signed off. signoff/pending lists every row or part that is not met or not
+built yet, with its reason, and CI prints it.
 
 ## Commands
 
@@ -179,8 +174,7 @@ ngspice, klayout and signoff on PATH. A missing one stops it with an error.
 | `make datasheet-png` | the datasheet's curves (doc/datasheet_*.png) from the sweeps and the model at tt |
 | `make iip3-check` | the two-tone IIP3 of the chain at tt, outside CI, into doc/two_tone_tt.txt |
 
-`.ci/run` installs the Python packages it uses (numpy, scipy, scikit-rf, pytest) and calls
-`make test`. The datasheet's plots also need matplotlib, which the plot targets install.
+`.ci/run` installs the Python packages it uses and calls `make test`.
 `python3 tools/probes.py` rewrites the device-voltage probes of the power, chain,
 sequence, pulse and slow-ramp testbenches after a cell changes, and `make test` fails
 when they are stale. `python3 tools/nodeset.py` writes benches/rx_nodeset.inc, the
