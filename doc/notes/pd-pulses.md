@@ -12,4 +12,4 @@ The first version held pd_core in a latch that only the timer could clear. That 
 
 The fast standby edges made ngspice stop on 'timestep too small' in the bias cell's xqcd (the npn13G2 self-heating node). A 100 kohm and 0.3 pF filter on pd_core removed the stop at some corners and added it at others, because a slow pd_core edge drives the bias cell's staged pd logic through its linear region, so it was taken out again. The power, sequence and pulse testbenches now step at 1 ns at most with Gear integration, and the sequence testbench sets gmin to 10 pS, without which it stopped at fast once vdig was lost. Trapezoidal steps and larger gmin or node shunts each cured some runs and broke others.
 
-At ff with worst-case passives, 1.89 V and -20 C the TIA error pair still sees up to 1.59 V in the pulse testbench, because ib decays more slowly there and vref has not come back when the timer ends (signoff/pending). Figures are from `signoff sim crossings/crossings.toml pulses --corner C` on the schematic with the extracted mixer core.
+At ff with 1.89 V, mostly at -20 C, the TIA error pair still sees 1.50 to 1.59 V, in the pulse testbench and also as the receiver enters a standby after a ramp or after vdig is lost (run X5, signoff/pending), because ib decays more slowly there and vref's switch stays closed longer. Three attempts at that case are recorded here. The minimum standby brought the pulse case from 1.73 to 1.59 V. NMOS pull-downs on the four ib lines, gated with the bias cell's clamps so that the lines empty about half a microsecond into a standby, made it worse, 1.78 to 1.84 V at 85 C at ff_wcs and fast_cold in the pulse and power testbenches (scratch runs on the cells of commit 4934948), and were taken out. Clamps on error_n and error_p were ruled out by the headroom figures above. What is left is a switch for vref that opens with the TIA's own reference current rather than with ib, which is a change to the TIA and its loops and was not made here. Figures are from `signoff sim crossings/crossings.toml pulses --corner C` on the schematic with the extracted mixer core.
