@@ -59,7 +59,9 @@ Every figure below is from run Q, the CI command (`HOME=$(mktemp -d) CI=true bas
 .ci/run`, which signs off signoff/mixer_core.toml and signoff/rx.toml) in a fresh clone
 of commit 25ce6a6 on 2026-12-22, on this 8-core machine with nothing else running. Both
 configurations ended in SIGNOFF PASS. Run Q took 15 min 12 s of wall time and 103.9
-minutes of user CPU time. All blocks are simulated from their SPICE netlists, with the
+minutes of user CPU time. Run R, the same command on commit 29cff2a (documents and
+pending list only changed), gave the same figure in every row in 14 min 59 s and 103.4
+minutes. All blocks are simulated from their SPICE netlists, with the
 drawn mixer core extracted (capacitance only) in every testbench that holds it. signoff's
 words "on the schematic" refer to the blocks that are not drawn. Worst is the worst value
 over the corners, temperatures and samples that the row runs, and the range is over the

@@ -175,6 +175,7 @@ change's starting guess it was 7 of 28 (run C2).
 | T0 | tia at tt | `signoff sim signoff/rx.toml tia --corner tt --samples 0 -j 1` | ce09833 |
 | T1 | tia at tt by other routes and with KLU | T0's decks with the optran line or the options changed, each by `ngspice -b`, two at a time | ce09833 |
 | Q | the whole CI | `HOME=$(mktemp -d) CI=true bash .ci/run` in a fresh clone, under GNU time | 25ce6a6 |
+| R | the whole CI again, 14 min 59 s and 103.4 CPU minutes, the same figures | as Q | 29cff2a |
 
 ## Runs before this change
 
