@@ -420,7 +420,7 @@ reset
 * Steps of at most 1 ns, as in the power testbench
 tran 0.5n 32u 0 1n
 
-* supply currents with vdig at 0 V: from the DC state, and 11.5 us after vdig fell
+* supply currents with vdig at 0 V: from the DC state, and 10.6 us after vdig reached 0 V
 let ivcc = -(i(vsense_bias) + i(vsense_lna) + i(vsense_lo) + i(vsense_mix) + i(vsense_tia))
 meas tran ivcc_dc avg ivcc from=0.1u to=0.4u
 meas tran ivcc_lost avg ivcc from=22.6u to=22.9u
