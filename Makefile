@@ -68,6 +68,8 @@ CROSSING_RUNS := \
 	crossings:sequence:fast_low:1.08,1.32 crossings:sequence:ss_bcs_cold:1.08,1.32 \
 	crossings:sequence:ss_bcs_hot:1.08,1.32 crossings:sequence:ff_wcs_hot:1.08,1.32 \
 	crossings:sequence:ff_wcs_cold:1.08,1.32 crossings:sequence:fast_cold:1.08,1.32 \
+	crossings:sequence:ss_top_cold:1.08,1.32 crossings:power:ss_top_cold:1.08,1.32 \
+	crossings:pulses:ss_top_cold:1.08,1.32 \
 	crossings:pulses:tt:1.08,1.32 crossings:pulses:slow:1.32 crossings:pulses:fast:1.08 \
 	crossings:pulses:fast_low:1.08,1.32 crossings:pulses:ss_bcs_hot:1.08,1.32 \
 	crossings:pulses:ff_wcs_hot:1.08,1.32 crossings:pulses:slow_hot:1.08,1.32 \

@@ -2,8 +2,9 @@ pulse testbench: short standby pulses on pd, from the DC standby state of rx_ich
 .include cells/rx_ichannel.spice
 
 * The receiver starts from the DC operating point with pd high and is enabled at 0.2 us.
-* pd then rises for 50 ns, 200 ns and 1 us, each pulse 2 us after the last edge, so every
-* edge meets a staged entry or exit that the previous one left unfinished.
+* Each pin's final current is its mean over the last microsecond of the 8 us that follow,
+* as in the power testbench. pd then rises for 50 ns, 200 ns and 1 us, each pulse 4 us after
+* the last edge, and the supply currents must settle again after every pulse.
 .param tedge=100p
 xdut vcc_bias vcc_lna vcc_lo vcc_mix vcc_tia 0 vdig pd rf_in lo_p lo_n if_p if_n rx_ichannel
 
@@ -17,11 +18,11 @@ vsense_tia sup vcc_tia 0
 vdigsup digsup 0 {vdig}
 vsense_dig digsup vdig 0
 
-* pd: high until 0.2 us, then pulses of 50 ns, 200 ns and 1 us
+* pd: high until 0.2 us, then pulses of 50 ns, 200 ns and 1 us, 4 us apart
 vpd pdsrc 0 pwl(0 {vdig} 0.2u {vdig} {0.2u+tedge} 0
-+ 2.2u 0 {2.2u+tedge} {vdig} 2.25u {vdig} {2.25u+tedge} 0
-+ 4.25u 0 {4.25u+tedge} {vdig} 4.45u {vdig} {4.45u+tedge} 0
-+ 6.45u 0 {6.45u+tedge} {vdig} 7.45u {vdig} {7.45u+tedge} 0)
++ 8.2u 0 {8.2u+tedge} {vdig} 8.25u {vdig} {8.25u+tedge} 0
++ 12.25u 0 {12.25u+tedge} {vdig} 12.45u {vdig} {12.45u+tedge} 0
++ 16.45u 0 {16.45u+tedge} {vdig} 17.45u {vdig} {17.45u+tedge} 0)
 xrpd pdsrc pd 0 rppd w=1u l=3.6u b=0
 
 * RF and LO off
@@ -67,20 +68,42 @@ set num_threads=1
 define mx(a, b) (a + b + abs(a - b)) / 2
 let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
 * Steps of at most 1 ns, as in the power testbench
-tran 0.5n 11.5u 0 1n
+tran 0.5n 21.45u 0 1n
 
 * biased before the pulses and after the last one
-meas tran eb_before avg v(xdut.xbias.eb) from=2u to=2.2u
-meas tran eb_after avg v(xdut.xbias.eb) from=11.3u to=11.5u
+meas tran eb_before avg v(xdut.xbias.eb) from=8u to=8.2u
+meas tran eb_after avg v(xdut.xbias.eb) from=21.25u to=21.45u
 let ratio_before = eb_before / dvbe
 let ratio_after = eb_after / dvbe
 echo "core_before_of_design = $&ratio_before"
 echo "core_after_of_design = $&ratio_after"
 
-* minimum standby: pd_core falls this long after the 50 ns pulse rose
-meas tran back when v(xdut.pd_core)=0.4 fall=1 from=2.21u
-let min_standby_us = (back - 2.2u) * 1e6
-echo "min_standby_us = $&min_standby_us"
+* settling after each pulse: the time from pd falling until every supply pin's current,
+* vdig's included, stays within 2% of its final value. A pin still outside at the end of
+* the 4 us window gives the whole window.
+foreach pin bias lna lo mix tia dig
+  meas tran ifinal_$pin avg i(vsense_$pin) from=7.2u to=8.2u
+end
+set settle_figures = ( )
+foreach tend 8.25e-6 12.45e-6 17.45e-6
+  let tend = $tend
+  let window = (time ge tend) * (time le tend + 4u)
+  let tlast = tend
+  foreach pin bias lna lo mix tia dig
+    let ifinal = ifinal_$pin
+    let outside = abs(i(vsense_$pin) - ifinal) gt 0.02 * abs(ifinal)
+    let tbad = vecmax(time * outside * window)
+    if tbad > tlast
+      let tlast = tbad
+    end
+  end
+  let settle = (tlast - tend) * 1e6
+  set settle_figures = ( $settle_figures $&settle )
+end
+let settle_50n = $settle_figures[1]
+let settle_200n = $settle_figures[2]
+let settle_1u = $settle_figures[3]
+let settle_us = mx(settle_50n, mx(settle_200n, settle_1u))
 
 * largest npn13G2 VCE
 * probes begin: hbt
@@ -398,6 +421,10 @@ let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
 let vmos_max = vecmax(vmos)
 
 if (ratio_before > 0.5) & (ratio_after > 0.5)
+  echo "settle_50n_us = $&settle_50n"
+  echo "settle_200n_us = $&settle_200n"
+  echo "settle_1u_us = $&settle_1u"
+  echo "settle_us = $&settle_us"
   echo "vce_max_v = $&vce_max"
   echo "mos_v_max = $&vmos_max"
 else

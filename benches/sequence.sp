@@ -2,20 +2,22 @@ sequence testbench: every supply order, from vdig first to vdig lost under vcc
 .include cells/rx_ichannel.spice
 
 * The first run ramps vdig first while vcc stays at 0 V with pd low, then high. vcc then
-* rises with pd high, the receiver is enabled, and vcc falls again with vdig up.
+* rises with pd high, the receiver is enabled, vcc falls over 1 us with vdig up, stays at
+* 0 V for 14 us and comes back over 1 us with pd low, so the receiver starts by itself.
 * The second run starts from the DC state with vcc up and vdig at 0 V, which can last as
 * long as the node sleeps. vdig then rises with pd high, the receiver is enabled, vdig
 * falls over 1 us while enabled, stays at 0 V for 11 us and comes back with pd low.
 .param tramp=2u tedge=100p
 * vcc0 and vccend are fractions of vdd
-.param tvcc=8u tdown=16u vcc0=0 vccend=0
+.param tvcc=8u tdown=16u vcc0=0 vccend=0 tfall=1u tback=31u
 .param dig0=0 tdig1=1n tdig2=2u tdig3=30u tdig4=31u digoff={vdig} tdig5=32u tdig6=33u
 .param tpd1=5u tpd2={5u+tedge} tpd3=12u tpd4={12u+tedge}
 
 xdut vcc_bias vcc_lna vcc_lo vcc_mix vcc_tia 0 vdig pd rf_in lo_p lo_n if_p if_n rx_ichannel
 
 * supplies, one sense source a pin
-vsup sup 0 pwl(0 {vcc0*vdd} {tvcc} {vcc0*vdd} {tvcc+tramp} {vdd} {tdown} {vdd} {tdown+tramp} {vccend*vdd})
+vsup sup 0 pwl(0 {vcc0*vdd} {tvcc} {vcc0*vdd} {tvcc+tramp} {vdd} {tdown} {vdd} {tdown+tfall} {vccend*vdd}
++ {tback} {vccend*vdd} {tback+tfall} {vdd})
 vsense_bias sup vcc_bias 0
 vsense_lna sup vcc_lna 0
 vsense_lo sup vcc_lo 0
@@ -75,19 +77,23 @@ define mx(a, b) (a + b + abs(a - b)) / 2
 let dvbe = 8.617e-5 * ($temp + 273.15) * log(8)
 
 * vdig first
-tran 0.5n 20u 0 1n uic
+tran 0.5n 40u 0 1n uic
 
-* vdig current with vcc at 0 V: pd low, pd high, and after vcc has fallen
+* vdig current with vcc at 0 V: pd low, pd high, and 13.6 us after vcc has fallen
 meas tran idig_low avg i(vsense_dig) from=4.6u to=4.8u
 meas tran idig_high avg i(vsense_dig) from=7.6u to=7.8u
-meas tran idig_after avg i(vsense_dig) from=19.6u to=19.8u
+meas tran idig_after avg i(vsense_dig) from=30.6u to=30.8u
 let idig = mx(abs(idig_low), mx(abs(idig_high), abs(idig_after)))
 let vdig_off_ua = idig * 1e6
 
-* the receiver must really have been enabled between the two vcc edges
+* the receiver must really have been enabled between the two vcc edges, and again after vcc
+* came back with pd low
 meas tran eb_on avg v(xdut.xbias.eb) from=15.6u to=15.8u
+meas tran eb_back avg v(xdut.xbias.eb) from=39.6u to=39.8u
 let ratio_on = eb_on / dvbe
+let ratio_back = eb_back / dvbe
 echo "core_on_of_design = $&ratio_on"
+echo "core_on_vcc_back_of_design = $&ratio_back"
 
 * probes begin: hbt
 let vce = 0 * time
@@ -400,7 +406,7 @@ let vmos = mx(vmos, abs(v(xdut.quad_n)-v(vcc_tia)))
 let vmos = mx(vmos, abs(v(xdut.xtia.xamp.gate)-v(vcc_tia)))
 * probes end
 let vmos_max = vecmax(vmos)
-set first_figures = ( $&vdig_off_ua $&ratio_on $&vce_max $&vmos_max )
+set first_figures = ( $&vdig_off_ua $&ratio_on $&vce_max $&vmos_max $&ratio_back )
 
 * vcc first, then vdig lost while enabled
 alterparam vcc0=1
@@ -753,6 +759,7 @@ let vmos_vcc_first = vecmax(vmos)
 * worst of both runs
 let vdig_off_ua = $first_figures[1]
 let ratio_on = $first_figures[2]
+let ratio_back = $first_figures[5]
 let vce_vdig_first = $first_figures[3]
 let vmos_vdig_first = $first_figures[4]
 let vce_max = mx(vce_vdig_first, vce_vcc_first)
@@ -767,7 +774,7 @@ echo "vcc_vdig_dc_ua = $&vcc_dc_ua"
 echo "vcc_vdig_lost_ua = $&vcc_lost_ua"
 
 * figures only where the receiver really came up in every enabled spell
-if (ratio_on > 0.5) & (ratio_on1 > 0.5) & (ratio_on2 > 0.5)
+if (ratio_on > 0.5) & (ratio_back > 0.5) & (ratio_on1 > 0.5) & (ratio_on2 > 0.5)
   echo "vdig_off_ua = $&vdig_off_ua"
   echo "vcc_vdig_off_ua = $&vcc_vdig_off_ua"
   echo "vdig_pin_off_ua = $&vdig_pin_off_ua"
