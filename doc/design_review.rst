@@ -297,3 +297,10 @@ testbenches, except RC2, RC3 and RC4.
        the power-on standby has run (doc/notes, 'Short standby pulses').
      - hbt_vce_pulses and mos_voltage_pulses at every corner at -20 and
        85 C (pulse testbench), and the pulse crossings
+   * - RC7
+     - A short standby delays enable by up to 4 us; the TIA error pair
+       passes 1.5 V at 1.89 V.
+     - serious
+     - Open after four attempts (doc/notes, 'Reference switches that
+       follow their own current').
+     - bias_settling_pulses, sequence crossings

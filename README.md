@@ -52,6 +52,10 @@ either pd state, and each pin then draws only leakage (doc/notes, 'vdig lost whi
 is up'). The bias cell stays in standby for a few microseconds after both supplies are
 present, and a standby shorter than that is stretched to it, so that every block has
 reached its held state before it is enabled again (doc/notes, 'Short standby pulses').
+An enable after a standby shorter than this rest timer therefore takes longer than the
+specification's 1 us: the supply currents settle 2.25 to 3.52 us after pd falls at tt and
+up to 4 us or more at slow. This row and the TIA error pair over 1.5 V at 1.89 V stand on
+signoff/pending (doc/notes, 'Reference switches that follow their own current').
 
 ## Results
 
@@ -126,9 +130,9 @@ stretched to 1.5 us (tt, -20 C) to 6.8 us (slow).
 |---|---|---|---|
 | chain | the whole I chain with both tones: gain, rejection, power, LO amplitude, device voltages | 116 s at tt, 110 to 161 s | 28: tt, slow and fast with 8 samples each, fast at -20 C |
 | model | the model's blocks at the corner and the chain's wanted tone | 251 s at tt, 245 to 268 s | 3 |
-| sequence | vdig first, vcc first, vdig lost over 1 us while enabled and back, vcc falling under vdig | 149 s at tt, 147 to 175 s | 3 |
+| sequence | vdig first, vcc first, vdig lost over 1 us while enabled and back, vcc falling under vdig while enabled and back with pd low | 149 s at tt, 147 to 175 s | 3 |
 | power | enable from the DC standby state, then a 2 us supply ramp, standby and enable | 65 s at tt, 65 to 79 s | 4, and 3 for the planted start-up fault |
-| pulses | pd pulses of 50 ns, 200 ns and 1 us from the DC standby state | 41 and 45 s at tt, 37 to 69 s | 6: each corner at -20 and 85 C |
+| pulses | pd pulses of 50 ns, 200 ns and 1 us after 8 us enabled from the DC standby state, device voltages and the settling after each | 41 and 45 s at tt, 37 to 69 s | 6: each corner at -20 and 85 C |
 | tia | both loops of the TIA by Tian's injections, transimpedance | 46 and 55 s at tt, 37 to 55 s | 6 |
 | lna | S11, gain and noise figure | 5 and 38 s at tt, 1 to 39 s | 6 |
 
@@ -192,6 +196,11 @@ cell changes.
   vcc must stay under 10 mV peak from 10 kHz to 10 MHz and 5 mV peak from 10 to 20 MHz
   (doc/supply_rejection.md).
 - pd is a 1.2 V CMOS input, high for standby, and may toggle at any spacing. A standby
-  shorter than the rest timer is stretched to it. The LO must be off in standby.
+  shorter than the rest timer (about 2 us at tt, up to 6.8 us at slow) is stretched to it,
+  so the enable after it takes longer than 1 us. The LO must be off in standby.
+- At 1.89 V the TIA error pair sees more than 1.5 V from collector to emitter at ff with
+  worst-case passives (-20 and 85 C), at ff with best-case passives at -20 C, and at ss
+  with worst-case passives at -20 C: as the receiver enters standby, leaves a short one,
+  loses vdig while enabled, or gets vcc back with vdig up (signoff/pending).
 - Only 2 us and 200 us supply ramps have been simulated. Faster ramps are outside what has
   been shown.

@@ -156,7 +156,10 @@ the bias is up 3.45 us after the start of a 2 us supply ramp at tt (2.93 us at f
 us at slow). A standby shorter than a rest timer of about the same length is stretched to
 it, so that every block reaches its held state before it is enabled again: a 50 ns pd
 pulse keeps the block in standby for 1.5 to 2.0 us at tt and up to 6.8 us at slow. After
-a longer standby the block enables as soon as pd falls.
+a longer standby the block enables as soon as pd falls. After a shorter one the supply
+currents settle to 2% only 2.25 to 3.52 us after pd falls at tt, 1.82 to 2.93 us at fast
+and up to 4 us or more at slow (pulse testbench, run V), against the specification's
+1 us; this miss stands on signoff/pending.
 
 vdig only feeds the standby logic. While it is missing or below 0.69 to 0.88 V, that logic
 runs from the hold and keeps the block in standby, so vcc then draws 0.13 uA at tt and
@@ -177,7 +180,11 @@ nominal and over two mismatch samples at tt and fast, and the limit below.
 - Tie the five vcc pins together outside the block and decouple them there. Keep the
   ripple on vcc under 10 mV peak from 10 kHz to 10 MHz and 5 mV peak from 10 to 20 MHz
   (doc/supply_rejection.md).
-- pd may toggle at any spacing. A standby shorter than the rest timer is stretched to it.
+- pd may toggle at any spacing. A standby shorter than the rest timer is stretched to it,
+  and the enable after it takes longer than 1 us.
+- At 1.89 V the TIA error pair sees more than 1.5 V at ff (-20 and 85 C) and at ss with
+  worst-case passives at -20 C, as the block enters or leaves a short standby, loses vdig
+  while enabled, or gets vcc back with vdig up (signoff/pending).
 - Supply ramps of 2 us and 200 us have been simulated, and both end biased with every
   device inside its ratings at the CI corners (run Q for 2 us; the 200 us ramp in run X4,
   on the cells before the standby rework). Faster ramps have not been simulated.
