@@ -54,58 +54,63 @@ present, and a standby shorter than that is stretched to it, so that every block
 reached its held state before it is enabled again (doc/notes, 'Short standby pulses').
 An enable after a standby shorter than this rest timer therefore takes longer than the
 specification's 1 us: the supply currents settle 2.25 to 3.52 us after pd falls at tt and
-up to 4 us or more at slow. This row and the TIA error pair over 1.5 V at 1.89 V stand on
+up to the whole 4 us window at slow (run V). This row and the TIA error pair over 1.5 V at 1.89 V stand on
 signoff/pending (doc/notes, 'Reference switches that follow their own current').
 
 ## Results
 
-Every figure below is from run Q, the CI command (`HOME=$(mktemp -d) CI=true bash
+Every figure below is from run V, the CI command (`HOME=$(mktemp -d) CI=true bash
 .ci/run`, which signs off signoff/mixer_core.toml and signoff/rx.toml) in a fresh clone
-of commit 25ce6a6 on 2026-12-22, on this 8-core machine with nothing else running. Both
-configurations ended in SIGNOFF PASS. Run Q took 15 min 12 s of wall time and 103.9
-minutes of user CPU time. Run R, the same command on commit 29cff2a (documents and
-pending list only changed), gave the same figure in every row in 14 min 59 s and 103.4
-minutes. All blocks are simulated from their SPICE netlists, with the
-drawn mixer core extracted (capacitance only) in every testbench that holds it. signoff's
-words "on the schematic" refer to the blocks that are not drawn. Worst is the worst value
-over the corners, temperatures and samples that the row runs, and the range is over the
-same runs. The rows down to model_rx_nf are the specification's, the rest the project's.
+of commit 0d3e388 on 2026-12-22, on this 8-core machine with nothing else running. It
+exited 0: SIGNOFF PASS for mixer_core and SIGNOFF OPEN for rx, whose one missed row,
+bias_settling_pulses, stands on signoff/pending. Run V took 31 min 50 s of wall time and
+227.5 minutes of user CPU time, over the project's budget of 30 minutes and 200 CPU
+minutes. The cells are those of run T (14 min 17 s, 100.0 CPU minutes, commit b1f8346);
+the pulse and sequence testbenches run longer records now, and every testbench took about
+twice its run Q time, the unchanged chain, power and tia testbenches included (chain 244 s
+at tt against 116 s), for a reason not found. All blocks are simulated from their SPICE
+netlists, with the drawn mixer core extracted (capacitance only) in every testbench that
+holds it. signoff's words "on the schematic" refer to the blocks that are not drawn. Worst
+is the worst value over the corners, temperatures and samples that the row runs, and the
+range is over the same runs. Limits are in the row's unit. The rows down to model_rx_nf
+are the specification's, the rest the project's.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| conversion_gain | at least 30 dB | 38.993 dB | slow | 38.993 to 41.063 | met |
-| conversion_gain_typical | at least 30 dB | 40.425 dB | tt | 40.425 to 40.425 | met |
-| lo_rejection | at least 25 dB | 85.97 dB | fast | 85.97 to 88.675 | met |
-| lo_rejection_mismatch | at least 25 dB | 39.767 dB | tt sample 4 | 39.767 to 62.041 | met |
-| lna_noise_figure | at most 5.5 dB | 3.559 dB | slow temp=85 | 1.7046 to 3.559 | met |
-| input_match | at most -8 dB | -14.166 dB | slow temp=85 | -30.927 to -14.166 | met |
-| total_power | at most 24 mW | 19.796 mW | tt | 19.796 to 19.796 | met |
-| standby_current | at most 1 uA | 0.58634 uA | fast | 0.15672 to 0.58634 | met |
-| bias_settling | at most 1 us | 0.63201 us | slow | 0.28503 to 0.63201 | met |
-| bias_startup | at least 0.98, at most 1.02 | 0.99974 | slow | 0.99974 to 1 | met |
-| hbt_vce_active | at most 1.5 V | 1.3489 V | slow | 1.2741 to 1.3489 | met |
-| hbt_vce_standby | at most 1.5 V | 1.4882 V | fast | 1.3163 to 1.4882 | met |
-| tia_dm_phase_margin | at least 45 deg | 87.582 deg | fast temp=-20 | 87.582 to 89.994 | met |
-| tia_cm_phase_margin | at least 45 deg | 66.595 deg | fast temp=85 | 66.595 to 72.608 | met |
-| model_agreement | at most 1.5 dB | 0.056789 dB | tt | 0.035073 to 0.056789 | met |
-| model_iip3 | at least -30 dBm | -30.429 dBm | slow | -30.429 to -29.492 | missed (stretch, gates nothing) |
-| model_rx_nf | at most 12 dB | 4.5845 dB | fast | 3.8945 to 4.5845 | met (stretch) |
-| hbt_vce_active_cold | at most 1.5 V | 1.291 V | fast temp=-20 | 1.291 to 1.291 | met |
-| lo_rejection_mismatch_corners | at least 25 dB | 35.715 dB | fast sample 4 | 35.715 to 57.923 | met |
-| mos_voltage_active | at most 1.65 V | 1.5392 V | fast | 1.3912 to 1.5392 | met |
-| mos_voltage_standby | at most 1.65 V | 1.5544 V | fast | 1.3931 to 1.5544 | met |
-| transconductor_vce | at least 0.4 V | 0.51757 V | slow | 0.51757 to 0.83938 | met |
-| lo_amplitude | at least 0.12 V | 0.14266 V | fast | 0.14266 to 0.14652 | met |
-| hbt_vce_ramp | at most 1.5 V | 1.3431 V | slow | 1.2936 to 1.3431 | met |
-| mos_voltage_ramp | at most 1.65 V | 1.5376 V | fast | 1.3748 to 1.5376 | met |
-| vdig_current_vcc_off | at most 1 uA | 0.037778 uA | fast | 0.00031544 to 0.037778 | met |
-| vcc_current_vdig_off | at most 1 uA | 0.52593 uA | fast | 0.063174 to 0.52593 | met |
-| vdig_current_vdig_off | at most 1 uA | 0.0013736 uA | fast | 4.3521e-05 to 0.0013736 | met |
-| hbt_vce_sequence | at most 1.5 V | 1.4771 V | fast | 1.3371 to 1.4771 | met |
-| mos_voltage_sequence | at most 1.65 V | 1.5388 V | fast | 1.4883 to 1.5388 | met |
-| hbt_vce_pulses | at most 1.5 V | 1.4882 V | fast temp=85 | 1.3157 to 1.4882 | met |
-| mos_voltage_pulses | at most 1.65 V | 1.5508 V | fast temp=85 | 1.3854 to 1.5508 | met |
-| hbt_vce_standby_cold | at most 1.5 V | 1.4806 V | fast temp=-20 | 1.4806 to 1.4806 | met |
+| conversion_gain | at least 30 | 38.993 dB | slow | 38.993 to 41.063 | met |
+| conversion_gain_typical | at least 30 | 40.425 dB | tt | 40.425 to 40.425 | met |
+| lo_rejection | at least 25 | 85.97 dB | fast | 85.97 to 88.675 | met |
+| lo_rejection_mismatch | at least 25 | 39.767 dB | tt sample 4 | 39.767 to 62.041 | met |
+| lna_noise_figure | at most 5.5 | 3.55898 dB | slow temp=85 | 1.7046 to 3.559 | met |
+| input_match | at most -8 | -14.166 dB | slow temp=85 | -30.927 to -14.166 | met |
+| total_power | at most 24 | 19.796 mW | tt | 19.796 to 19.796 | met |
+| standby_current | at most 1 | 0.586337 uA | fast | 0.15672 to 0.58634 | met |
+| bias_settling | at most 1 | 0.632013 us | slow | 0.28503 to 0.63201 | met |
+| bias_startup | at least 0.98, at most 1.02 | 0.999738 | slow | 0.99974 to 1 | met |
+| hbt_vce_active | at most 1.5 | 1.34893 V | slow | 1.2741 to 1.3489 | met |
+| hbt_vce_standby | at most 1.5 | 1.48815 V | fast | 1.3163 to 1.4882 | met |
+| tia_dm_phase_margin | at least 45 | 87.5815 deg | fast temp=-20 | 87.582 to 89.994 | met |
+| tia_cm_phase_margin | at least 45 | 66.5948 deg | fast temp=85 | 66.595 to 72.608 | met |
+| model_agreement | at most 1.5 | 0.0567893 dB | tt | 0.035073 to 0.056789 | met |
+| model_iip3 | at least -30 | -30.429 dBm | slow | -30.429 to -29.492 | missed (stretch, gates nothing) |
+| model_rx_nf | at most 12 | 4.5845 dB | fast | 3.8945 to 4.5845 | met (stretch) |
+| hbt_vce_active_cold | at most 1.5 | 1.29097 V | fast temp=-20 | 1.29097 to 1.29097 | met |
+| lo_rejection_mismatch_corners | at least 25 | 35.715 dB | fast sample 4 | 35.715 to 57.923 | met |
+| mos_voltage_active | at most 1.65 | 1.53923 V | fast | 1.3912 to 1.5392 | met |
+| mos_voltage_standby | at most 1.65 | 1.55442 V | fast | 1.3931 to 1.5544 | met |
+| transconductor_vce | at least 0.4 | 0.51757 V | slow | 0.51757 to 0.83938 | met |
+| lo_amplitude | at least 0.12 | 0.142662 V | fast | 0.14266 to 0.14652 | met |
+| hbt_vce_ramp | at most 1.5 | 1.34311 V | slow | 1.2936 to 1.3431 | met |
+| mos_voltage_ramp | at most 1.65 | 1.53762 V | fast | 1.3748 to 1.5376 | met |
+| vdig_current_vcc_off | at most 1 | 0.031424 uA | fast | 0.00031544 to 0.031424 | met |
+| vcc_current_vdig_off | at most 1 | 0.525929 uA | fast | 0.063174 to 0.52593 | met |
+| vdig_current_vdig_off | at most 1 | 0.00137359 uA | fast | 4.3521e-05 to 0.0013736 | met |
+| hbt_vce_sequence | at most 1.5 | 1.4771 V | fast | 1.3594 to 1.4771 | met |
+| mos_voltage_sequence | at most 1.65 | 1.53881 V | fast | 1.4883 to 1.5388 | met |
+| hbt_vce_pulses | at most 1.5 | 1.48815 V | fast temp=85 | 1.3171 to 1.4882 | met |
+| mos_voltage_pulses | at most 1.65 | 1.55565 V | fast temp=85 | 1.4014 to 1.5556 | met |
+| bias_settling_pulses | at most 1 | 4 us | slow temp=85 | 1.8203 to 4 | missed (on signoff/pending) |
+| hbt_vce_standby_cold | at most 1.5 | 1.48061 V | fast temp=-20 | 1.48061 to 1.48061 | met |
 
 Over the eight fixed-seed mismatch samples, conversion gain was 37.15 to 42.41 dB at tt,
 34.81 to 41.58 dB at slow and 38.65 to 42.36 dB at fast, and the rejection 39.8 to 62.0 dB
@@ -116,7 +121,8 @@ fail. The IF output's differential DC offset was -1.89 mV at tt, -7.32 mV at slo
 (chain.if_offset_mv). Power was 19.80 mW at tt, 13.96 mW at slow and 28.77 mW at fast. The
 planted start-up fault (tests/faults/startup_off.patch) was caught by bias_startup, the
 planted LNA fault (tests/faults/lna_degeneration.patch) by input_match, and the planted
-layout fault by LVS, all in run Q.
+layout fault by LVS, all in run Q and again in run V. Run V gave the chain, model, power,
+tia and lna rows the same figures as run Q.
 
 Standby is judged from the DC operating point with pd high as well as after a supply
 ramp. In run Q the DC standby current was 0.063 uA at tt, 0.008 uA at slow and 0.54 uA at
@@ -126,17 +132,17 @@ stretched to 1.5 us (tt, -20 C) to 6.8 us (slow).
 
 ## Testbenches and CPU time
 
-| Testbench | What it judges | Wall time a run in run Q | Runs in CI |
+| Testbench | What it judges | Wall time a run in run V | Runs in CI |
 |---|---|---|---|
-| chain | the whole I chain with both tones: gain, rejection, power, LO amplitude, device voltages | 116 s at tt, 110 to 161 s | 28: tt, slow and fast with 8 samples each, fast at -20 C |
-| model | the model's blocks at the corner and the chain's wanted tone | 251 s at tt, 245 to 268 s | 3 |
-| sequence | vdig first, vcc first, vdig lost over 1 us while enabled and back, vcc falling under vdig while enabled and back with pd low | 149 s at tt, 147 to 175 s | 3 |
-| power | enable from the DC standby state, then a 2 us supply ramp, standby and enable | 65 s at tt, 65 to 79 s | 4, and 3 for the planted start-up fault |
-| pulses | pd pulses of 50 ns, 200 ns and 1 us after 8 us enabled from the DC standby state, device voltages and the settling after each | 41 and 45 s at tt, 37 to 69 s | 6: each corner at -20 and 85 C |
-| tia | both loops of the TIA by Tian's injections, transimpedance | 46 and 55 s at tt, 37 to 55 s | 6 |
-| lna | S11, gain and noise figure | 5 and 38 s at tt, 1 to 39 s | 6 |
+| chain | the whole I chain with both tones: gain, rejection, power, LO amplitude, device voltages | 244 s at tt, 233 to 337 s | 28: tt, slow and fast with 8 samples each, fast at -20 C |
+| sequence | vdig first, vcc first, vdig lost over 1 us while enabled and back, vcc falling under vdig while enabled and back with pd low | 395 s at tt, 385 to 413 s | 3 |
+| pulses | pd pulses of 50 ns, 200 ns and 1 us after 8 us enabled from the DC standby state, device voltages and the settling after each | 163 and 183 s at tt, 151 to 251 s | 6: each corner at -20 and 85 C |
+| power | enable from the DC standby state, then a 2 us supply ramp, standby and enable | 164 s at tt, 145 to 164 s | 4, and 3 for the planted start-up fault |
+| tia | both loops of the TIA by Tian's injections, transimpedance | 99 and 130 s at tt, 75 to 130 s | 6 |
+| lna | S11, gain and noise figure | 11 and 65 s at tt, 2 to 65 s | 6 |
+| model | the model's blocks at the corner and the chain's wanted tone | not read from the run folders | 3 |
 
-Each time is the wall time of the run's folder in run Q, with eight simulations sharing
+Each time is the wall time of the run's folder in run V, with eight simulations sharing
 the machine, so it is an upper bound on the CPU time. doc/cpu_time.md has the history of
 the solver settings and CPU times, and how a shorter record was checked against the
 figures.

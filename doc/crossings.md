@@ -93,6 +93,17 @@ collector clamp but no enabled block.
 | Slow ramp, fast | ramp_slow | start-up 1.0000, ramp VCE 1.058 V (at 206 us), ramp MOS 1.485 V (at 206 us), VCE 1.433 V, MOS 1.518 V, standby 0.401 uA, settling 0.28 us | all met | X4 | as above |
 | Slow ramp, slow_hot | ramp_slow | start-up 0.9997, ramp VCE 1.136 V (at 141 us), ramp MOS 1.399 V (at 206 us), VCE 1.201 V, MOS 1.409 V, standby 0.129 uA, settling 0.58 us | all met | X4 | as above |
 
+## Run X6: ss at 1.89 V and -20 C
+
+ss_top_cold (ss transistors with worst-case passives and HBT, 1.89 V, -20 C) was added to crossings/corners.toml with the sequence testbench's vcc return and the pulse testbench's settling rows. These are `signoff sim crossings/crossings.toml BENCH --corner C --at vdig=...` runs on the cells and testbenches of commit 0d3e388 (labelled run X6); the rest of `make crossings` was not rerun.
+
+| Corner | Testbench | Figures | Rows | Run |
+|---|---|---|---|---|
+| ss_top_cold | sequence, vdig 1.32 V | VCE 1.529 V (xq5, as vcc comes back over 1 us with vdig up and pd low; 1.500 V as vdig is lost while enabled), MOS 1.620 V, currents with a supply at 0 V 0.090 uA or less | hbt_vce_sequence missed | X6 |
+| fast_cold | sequence, vdig 1.32 V | VCE 1.511 V (as vdig is lost while enabled; 1.442 V as vcc comes back), MOS 1.541 V | hbt_vce_sequence missed | X6 |
+| ss_top_cold | power, vdig 1.08 and 1.32 V | standby 0.12 to 0.17 uA, settling 0.47 to 0.63 us, start-up 0.9998, VCE 1.475 to 1.480 V, MOS 1.492 to 1.631 V, ramp VCE 1.374 to 1.381 V | all met | X6 |
+| ss_top_cold | pulses, vdig 1.08 and 1.32 V, -20 and 85 C | VCE 1.437 to 1.482 V, MOS 1.500 to 1.631 V, settling after the pulses 2.32 us to more than the 4 us window | bias_settling_pulses missed | X6 |
+
 ## 'timestep too small'
 
 In run X5 one run stopped on 'timestep too small' in an npn13G2: one retried ramp of the tia testbench at fast_low, -20 C and vdig 1.08 V, whose next ramp step gave the figures in the table. signoff voids such a run, so its row counts as not measured there. What follows describes the earlier runs.

@@ -158,7 +158,7 @@ it, so that every block reaches its held state before it is enabled again: a 50 
 pulse keeps the block in standby for 1.5 to 2.0 us at tt and up to 6.8 us at slow. After
 a longer standby the block enables as soon as pd falls. After a shorter one the supply
 currents settle to 2% only 2.25 to 3.52 us after pd falls at tt, 1.82 to 2.93 us at fast
-and up to 4 us or more at slow (pulse testbench, run V), against the specification's
+and up to the whole 4 us window at slow (pulse testbench, run V), against the specification's
 1 us; this miss stands on signoff/pending.
 
 vdig only feeds the standby logic. While it is missing or below 0.69 to 0.88 V, that logic
