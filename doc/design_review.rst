@@ -232,7 +232,7 @@ Review of the signed-off I channel
 The signed-off I channel was read again for failures in states that last
 longer than a testbench: a standby of seconds, every supply order and pd
 toggled at any spacing. Each case was run on scratch copies of the
-testbenches, except RC2, RC3 and RC4.
+testbenches, except RC2, RC3, RC4 and RC8.
 
 .. list-table::
    :header-rows: 1
@@ -304,3 +304,9 @@ testbenches, except RC2, RC3 and RC4.
      - Open after four attempts (doc/notes, 'Reference switches that
        follow their own current').
      - bias_settling_pulses, sequence crossings
+   * - RC8
+     - No minimum supply ramp was set; a 10 ns ramp puts over 1.5 V on
+       an HBT at ss, 1.89 V, -20 C.
+     - moderate
+     - A 2 us minimum ramp in the datasheet and integration rules.
+     - not simulated here

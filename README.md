@@ -208,5 +208,5 @@ cell changes.
   worst-case passives (-20 and 85 C), at ff with best-case passives at -20 C, and at ss
   with worst-case passives at -20 C: as the receiver enters standby, leaves a short one,
   loses vdig while enabled, or gets vcc back with vdig up (signoff/pending).
-- Only 2 us and 200 us supply ramps have been simulated. Faster ramps are outside what has
-  been shown.
+- vcc and vdig must each take 2 us or longer to rise. A faster ramp fails: a 10 ns ramp
+  puts more than 1.5 V on an HBT at ss, 1.89 V, -20 C.

@@ -41,6 +41,7 @@ every transistor stack inside its ratings while the block is off.
 |---|---|---|---|---|
 | vcc | 1.71 | 1.80 | 1.89 | V |
 | vdig | 1.08 | 1.20 | 1.32 | V |
+| Supply ramp time, vcc and vdig | 2 | | | us |
 | Temperature | -20 | 27 | 85 | C |
 | RF frequency | 17.1 | 17.21 | 17.3 | GHz |
 | LO frequency, (RF - 10 MHz) / 2 | | 8.6 | | GHz |
@@ -185,9 +186,8 @@ nominal and over two mismatch samples at tt and fast, and the limit below.
 - At 1.89 V the TIA error pair sees more than 1.5 V at ff (-20 and 85 C) and at ss with
   worst-case passives at -20 C, as the block enters or leaves a short standby, loses vdig
   while enabled, or gets vcc back with vdig up (signoff/pending).
-- Supply ramps of 2 us and 200 us have been simulated, and both end biased with every
-  device inside its ratings at the CI corners (run Q for 2 us; the 200 us ramp in run X4,
-  on the cells before the standby rework). Faster ramps have not been simulated.
+- vcc and vdig must each take 2 us or longer to rise. A faster ramp fails: a 10 ns ramp
+  puts more than 1.5 V on an HBT at ss, 1.89 V, -20 C.
 - Drive the LO at 0 dBm, and keep it off in standby.
 - The IF output carries up to 36 mV of differential DC offset (run Q, over the samples).
 
