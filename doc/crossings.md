@@ -123,7 +123,7 @@ These are solver failures, not the circuit. At the failing instant xqerr_n carri
 
 benches/ramp_slow.sp is the power testbench with vcc and vdig ramped together over 200 us with pd low, and with its windows moved to follow the ramp. The biased state is read 6 us after the ramp ends and compared with the state after pd falls again (start-up). The device voltages are taken over the ramp and until pd rises (ramp VCE and ramp MOS), then in standby and through enable. The deck also prints when the largest ramp voltages occur (vce_ramp_us, mos_ramp_us). `make ramp-slow` runs it at slow, fast and slow_hot against the rows in crossings/crossings.toml.
 
-All three corners end in the biased state with every device inside its ratings (run X4: largest ramp VCE 1.136 V at slow_hot, ramp MOS 1.485 V at fast). Before the compensated ladder, the largest VCE at slow fell from 1.66 V with the 2 us ramp to 1.37 V with 200 us (runs X0 and X2). Only 2 us and 200 us ramps have been simulated; since the compensated ladder both meet every rating at the CI corners and the 2 us ramp at every crossing above, and the README's integration rules say so and no more.
+All three corners end in the biased state with every device inside its ratings (run X4: largest ramp VCE 1.136 V at slow_hot, ramp MOS 1.485 V at fast). Before the compensated ladder, the largest VCE at slow fell from 1.66 V with the 2 us ramp to 1.37 V with 200 us (runs X0 and X2). Since the compensated ladder both the 2 us and the 200 us ramp meet every rating at the CI corners, and the 2 us ramp at every crossing above. The integration rules make 2 us the shortest allowed ramp.
 
 ## CPU time
 
