@@ -135,7 +135,7 @@ stretched to 1.5 us (tt, -20 C) to 6.8 us (slow).
 | Testbench | What it judges | Wall time a run in run V | Runs in CI |
 |---|---|---|---|
 | chain | the whole I chain with both tones: gain, rejection, power, LO amplitude, device voltages | 244 s at tt, 233 to 337 s | 28: tt, slow and fast with 8 samples each, fast at -20 C |
-| sequence | vdig first, vcc first, vdig lost over 1 us while enabled and back, vcc falling under vdig while enabled and back with pd low | 395 s at tt, 385 to 413 s | 3 |
+| sequence | vdig first, vcc first, vdig lost over 1 us while enabled and back, vcc falling under vdig while enabled and back with pd low, vcc from 0 V with vdig 5 us later and pd low | 395 s at tt, 385 to 413 s | 3 |
 | pulses | pd pulses of 50 ns, 200 ns and 1 us after 8 us enabled from the DC standby state, device voltages and the settling after each | 163 and 183 s at tt, 151 to 251 s | 6: each corner at -20 and 85 C |
 | power | enable from the DC standby state, then a 2 us supply ramp, standby and enable | 164 s at tt, 145 to 164 s | 4, and 3 for the planted start-up fault |
 | tia | both loops of the TIA by Tian's injections, transimpedance | 99 and 130 s at tt, 75 to 130 s | 6 |
@@ -198,6 +198,8 @@ cell changes.
 - vcc and vdig may rise and fall in any order and in either pd state. With one of them at
   0 V the other draws only leakage, under 1 uA from vcc and a few nanoamperes through the
   vdig pin, and the receiver stays in standby.
+- At ff, 1.89 V and -20 C, vdig arriving after vcc with pd low puts 1.52 V on the mixer's
+  sink cascode at the enable that follows (signoff/pending).
 - The five vcc pins are tied together outside the block and decoupled there. Ripple on
   vcc must stay under 10 mV peak from 10 kHz to 10 MHz and 5 mV peak from 10 to 20 MHz
   (doc/supply_rejection.md).
