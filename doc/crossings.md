@@ -104,6 +104,14 @@ ss_top_cold (ss transistors with worst-case passives and HBT, 1.89 V, -20 C) was
 | ss_top_cold | power, vdig 1.08 and 1.32 V | standby 0.12 to 0.17 uA, settling 0.47 to 0.63 us, start-up 0.9998, VCE 1.475 to 1.480 V, MOS 1.492 to 1.631 V, ramp VCE 1.374 to 1.381 V | all met | X6 |
 | ss_top_cold | pulses, vdig 1.08 and 1.32 V, -20 and 85 C | VCE 1.437 to 1.482 V, MOS 1.500 to 1.631 V, settling after the pulses 2.32 us to more than the 4 us window | bias_settling_pulses missed | X6 |
 
+## Run X7: vcc first, then vdig with pd low
+
+The sequence testbench's third run ramps vcc from 0 V and vdig 5 us later with pd low. It was run at fast_cold with vdig 1.32 V by `signoff sim crossings/crossings.toml sequence --corner fast_cold --at vdig=1.32` on commit 812ddcd (labelled run X7); no other crossing was rerun.
+
+| Corner | Testbench | Figures | Rows | Run |
+|---|---|---|---|---|
+| fast_cold | sequence, vdig 1.32 V | VCE 1.521 V (xqcas, the third run), 1.511 V as vdig is lost while enabled, 1.443 V in the vdig-first run, MOS 1.541 V, currents with a supply at 0 V 0.20 uA or less | hbt_vce_sequence missed | X7 |
+
 ## 'timestep too small'
 
 In run X5 one run stopped on 'timestep too small' in an npn13G2: one retried ramp of the tia testbench at fast_low, -20 C and vdig 1.08 V, whose next ramp step gave the figures in the table. signoff voids such a run, so its row counts as not measured there. What follows describes the earlier runs.

@@ -29,4 +29,4 @@ Each fix that moves the LO's step away from the mixer's sink moves it onto the q
 
 ## Time step
 
-The spike is about a nanosecond wide, so its peak depends on the step. With vdig from 7 us, xqcas read 1.506, 1.511, 1.500 and 1.510 V at largest steps of 1, 0.5, 0.25 and 0.1 ns. In the testbench's third run (vdig from 5 us) it read 1.521 V at 1 ns and 1.517 V at 0.5 ns, so halving the 1 ns step moves it by 4 mV and the testbench steps at 1 ns. With attempt 1 or 4 in place the largest VCE of the run was the same to 1 mV at 1, 0.5 and 0.25 ns.
+The spike is about a nanosecond wide, so its peak depends on the step. With vdig from 7 us, xqcas read 1.506, 1.511, 1.500 and 1.510 V at largest steps of 1, 0.5, 0.25 and 0.1 ns. In the testbench's third run (vdig from 5 us) it read 1.521 V at 1 ns, 1.517 V at 0.5 ns and 1.512 V at 0.25 ns, so halving the 1 ns step moves it by 4 mV and the testbench steps at 1 ns. With attempt 1 or 4 in place the largest VCE of the run was the same to 1 mV at 1, 0.5 and 0.25 ns.
