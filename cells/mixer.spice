@@ -50,10 +50,7 @@ xrrep xrep rsw gnd rppd w=0.5u l=45u b=0    ; 23.5 kohm
 xmrsw rsw rswg gnd gnd sg13_lv_nmos w=4u l=0.5u   ; opens the replica in standby
 xrrswg ib rswg gnd rppd w=0.5u l=190u b=0   ; 100 kohm
 xcrswg rswg gnd cap_cmim w=14u l=14u        ; 0.3 pF
-* vbias also takes the charge that the LO buffer's outputs couple in through the polyphase
-* filter as they fall onto their bias at enable. At 1 pF it fell 0.26 V just before the
-* sink started, and the sink cascode saw 1.52 V at ff, 1.89 V, -20 C.
-xcrep vbias gnd cap_cmim w=26u l=78u        ; 3 pF, also carries the quad base current at enable
+xcrep vbias gnd cap_cmim w=26u l=26u        ; 1 pF, carries the quad base current at enable before the mirror is up
 
 xrhold vbias hold gnd rppd w=0.5u l=190u b=0    ; 100 kohm standby hold
 * The replica keeps pulling vbias down for a while after pd rises. The clamp stops it

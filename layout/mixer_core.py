@@ -419,8 +419,8 @@ label('vcc', 'Metal1', -26.7, PMOS_Y - 1.05)
 # The two capacitors fill the core's width. The 1.8 um between them is about the least that
 # keeps their TopMetal1 plates, which overhang the MIM, 1.64 um apart (TM1.b).
 CAP_Y = -76.8
-VBIAS_CAP, IB_CAP = 78, 25
-device(top, 'cmim', -26.4, CAP_Y - VBIAS_CAP, w='26u', l=f'{VBIAS_CAP}u')
+VBIAS_CAP, IB_CAP = 26, 25
+capacitor(top, -26.4, CAP_Y - VBIAS_CAP, VBIAS_CAP)
 capacitor(top, 1.4, CAP_Y - IB_CAP, IB_CAP)
 vbias_island = top_plate(top, -20.0, CAP_Y, 1)
 wire(top, 'Metal3', [(-20.0, vbias_island), (-RAIL_VBIAS, vbias_island), (-RAIL_VBIAS, -77.0)])
