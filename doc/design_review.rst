@@ -314,6 +314,6 @@ testbenches, except RC2, RC3, RC4 and RC8.
      - vcc first, then vdig with pd low: the LO's enable step pulls
        vbias down and the mixer's sink cascode sees 1.52 V.
      - moderate
-     - Open after four attempts (doc/notes, 'LO buffer outputs at
+     - Open after five attempts (doc/notes, 'LO buffer outputs at
        enable').
      - hbt_vce_sequence, third run, at fast_cold

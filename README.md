@@ -59,16 +59,17 @@ signoff/pending (doc/notes, 'Reference switches that follow their own current').
 
 ## Results
 
-Every figure below is from run V, the CI command (`HOME=$(mktemp -d) CI=true bash
+Every figure below is from run Z, the CI command (`HOME=$(mktemp -d) CI=true bash
 .ci/run`, which signs off signoff/mixer_core.toml and signoff/rx.toml) in a fresh clone
-of commit 0d3e388 on 2026-12-22, on this 8-core machine with nothing else running. It
-exited 0: SIGNOFF PASS for mixer_core and SIGNOFF OPEN for rx, whose one missed row,
-bias_settling_pulses, stands on signoff/pending. Run V took 31 min 50 s of wall time and
-227.5 minutes of user CPU time, over the project's budget of 30 minutes and 200 CPU
-minutes. The cells are those of run T (14 min 17 s, 100.0 CPU minutes, commit b1f8346);
-the pulse and sequence testbenches run longer records now, and every testbench took about
-twice its run Q time, the unchanged chain, power and tia testbenches included (chain 244 s
-at tt against 116 s), for a reason not found. All blocks are simulated from their SPICE
+of commit 812ddcd on 2026-12-23, on this 8-core machine, with one or two scratch
+simulations sharing it for about 20 of its minutes. It exited 0: SIGNOFF PASS for
+mixer_core and SIGNOFF OPEN for rx, whose one missed row, bias_settling_pulses, stands on
+signoff/pending. Run Z took 34 min 23 s of wall time and 234.8 minutes of user CPU time,
+over the project's budget of 30 minutes and 200 CPU minutes. The cells are those of run T
+(14 min 17 s, 100.0 CPU minutes, commit b1f8346). The pulse and sequence testbenches run
+longer records now, and this machine runs every testbench about twice as slowly as it did
+for run Q: the chain alone at tt on the idle machine took about 275 CPU seconds a run
+against 116 s in run Q, with the same deck and cells. All blocks are simulated from their SPICE
 netlists, with the drawn mixer core extracted (capacitance only) in every testbench that
 holds it. signoff's words "on the schematic" refer to the blocks that are not drawn. Worst
 is the worst value over the corners, temperatures and samples that the row runs, and the
@@ -105,8 +106,8 @@ are the specification's, the rest the project's.
 | vdig_current_vcc_off | at most 1 | 0.031424 uA | fast | 0.00031544 to 0.031424 | met |
 | vcc_current_vdig_off | at most 1 | 0.525929 uA | fast | 0.063174 to 0.52593 | met |
 | vdig_current_vdig_off | at most 1 | 0.00137359 uA | fast | 4.3521e-05 to 0.0013736 | met |
-| hbt_vce_sequence | at most 1.5 | 1.4771 V | fast | 1.3594 to 1.4771 | met |
-| mos_voltage_sequence | at most 1.65 | 1.53881 V | fast | 1.4883 to 1.5388 | met |
+| hbt_vce_sequence | at most 1.5 | 1.4771 V | fast | 1.4325 to 1.4771 | met |
+| mos_voltage_sequence | at most 1.65 | 1.55104 V | fast | 1.4883 to 1.5510 | met |
 | hbt_vce_pulses | at most 1.5 | 1.48815 V | fast temp=85 | 1.3171 to 1.4882 | met |
 | mos_voltage_pulses | at most 1.65 | 1.55565 V | fast temp=85 | 1.4014 to 1.5556 | met |
 | bias_settling_pulses | at most 1 | 4 us | slow temp=85 | 1.8203 to 4 | missed (on signoff/pending) |
@@ -121,7 +122,7 @@ fail. The IF output's differential DC offset was -1.89 mV at tt, -7.32 mV at slo
 (chain.if_offset_mv). Power was 19.80 mW at tt, 13.96 mW at slow and 28.77 mW at fast. The
 planted start-up fault (tests/faults/startup_off.patch) was caught by bias_startup, the
 planted LNA fault (tests/faults/lna_degeneration.patch) by input_match, and the planted
-layout fault by LVS, all in run Q and again in run V. Run V gave the chain, model, power,
+layout fault by LVS, all in run Q and again in run Z. Run Z gave the chain, model, power,
 tia and lna rows the same figures as run Q.
 
 Standby is judged from the DC operating point with pd high as well as after a supply
@@ -132,17 +133,17 @@ stretched to 1.5 us (tt, -20 C) to 6.8 us (slow).
 
 ## Testbenches and CPU time
 
-| Testbench | What it judges | Wall time a run in run V | Runs in CI |
+| Testbench | What it judges | Wall time a run in run Z | Runs in CI |
 |---|---|---|---|
-| chain | the whole I chain with both tones: gain, rejection, power, LO amplitude, device voltages | 244 s at tt, 233 to 337 s | 28: tt, slow and fast with 8 samples each, fast at -20 C |
-| sequence | vdig first, vcc first, vdig lost over 1 us while enabled and back, vcc falling under vdig while enabled and back with pd low, vcc from 0 V with vdig 5 us later and pd low | 395 s at tt, 385 to 413 s | 3 |
-| pulses | pd pulses of 50 ns, 200 ns and 1 us after 8 us enabled from the DC standby state, device voltages and the settling after each | 163 and 183 s at tt, 151 to 251 s | 6: each corner at -20 and 85 C |
-| power | enable from the DC standby state, then a 2 us supply ramp, standby and enable | 164 s at tt, 145 to 164 s | 4, and 3 for the planted start-up fault |
-| tia | both loops of the TIA by Tian's injections, transimpedance | 99 and 130 s at tt, 75 to 130 s | 6 |
-| lna | S11, gain and noise figure | 11 and 65 s at tt, 2 to 65 s | 6 |
+| chain | the whole I chain with both tones: gain, rejection, power, LO amplitude, device voltages | 300 s at tt, 215 to 368 s | 28: tt, slow and fast with 8 samples each, fast at -20 C |
+| sequence | vdig first, vcc first, vdig lost over 1 us while enabled and back, vcc falling under vdig while enabled and back with pd low, vcc from 0 V with vdig 5 us later and pd low | 426 s at tt, 423 to 478 s | 3 |
+| pulses | pd pulses of 50 ns, 200 ns and 1 us after 8 us enabled from the DC standby state, device voltages and the settling after each | 136 and 193 s at tt, 136 to 268 s | 6: each corner at -20 and 85 C |
+| power | enable from the DC standby state, then a 2 us supply ramp, standby and enable | 137 s at tt, 137 to 164 s | 4, and 3 for the planted start-up fault |
+| tia | both loops of the TIA by Tian's injections, transimpedance | 115 and 118 s at tt, 74 to 118 s | 6 |
+| lna | S11, gain and noise figure | 13 and 82 s at tt, 2 to 82 s | 6 |
 | model | the model's blocks at the corner and the chain's wanted tone | not read from the run folders | 3 |
 
-Each time is the wall time of the run's folder in run V, with eight simulations sharing
+Each time is the wall time of the run's folder in run Z, with eight simulations sharing
 the machine, so it is an upper bound on the CPU time. doc/cpu_time.md has the history of
 the solver settings and CPU times, and how a shorter record was checked against the
 figures.

@@ -4,7 +4,7 @@ With vcc up first and vdig arriving later with pd low, the mixer's sink cascode 
 
 The sequence testbench did not show it, since it only brought vdig up with pd high. Its third run now starts every node at 0 V, ramps vcc over 2 us and vdig over 2 us from 5 us with pd low.
 
-This is not mended. Four attempts are recorded below, and the miss stands on signoff/pending with the third run's figure at ff, 1.89 V, -20 C and vdig 1.32 V: 1.521 V on xqcas at 1 ns steps and 1.517 V at 0.5 ns. At the CI corners the third run gave 1.403 V at slow and 1.433 V at fast in a scratch run at 0.5 ns steps. The integration rules name the order and corner that fail.
+This is not mended. Five attempts are recorded below, and the miss stands on signoff/pending with the third run's figure at ff, 1.89 V, -20 C and vdig 1.32 V: 1.521 V on xqcas at 1 ns steps and 1.517 V at 0.5 ns. At the CI corners the third run gave 1.403 V at slow and 1.433 V at fast in a scratch run at 0.5 ns steps. The integration rules name the order and corner that fail.
 
 ## Attempts
 
@@ -25,7 +25,9 @@ At 3 pF the outputs fell just as the mixer came up, with the transconductor alre
 3. The soft start with a PMOS switch alone. The switch conducts only once the line is above a threshold, so the line rose unloaded to 0.79 V, where the current sources start, and xqcas saw 1.540 V.
 4. The soft start with a full switch (both polarities). The third sequence run at ff, 1.89 V, -20 C gave 1.406 V (LO followers), 1.316 V on xqcas and 1.378 V on the quad, and the pulse testbench 1.309 to 1.481 V at the CI corners, as before. But at the enable after the power testbench's 2 us supply ramp the LO now came on after the mixer, the quad took the step, and hbt_vce_ramp read 1.505 V at slow (1.425 V at tt, against 1.343 V before). Bias settling also grew from 0.63 to 0.70 us at slow. Not kept.
 
-Each fix that moves the LO's step away from the mixer's sink moves it onto the quad. A mend has to make the step itself small, for example by holding the LO outputs near their enabled level in standby without a standby current, or by a stiffer vbias in the drawn core.
+5. The vbias capacitor in the drawn core from 1 pF to 3 pF (26 by 78 um, core 54 by 221 um, DRC and LVS clean). The coupled charge moved vbias a third as far, and the third sequence run at ff, 1.89 V, -20 C gave 1.479 V (LO followers) and 1.445 V on xqcas, the same to 1 mV at 0.5 ns steps. A CI run on it met every row but the TIA testbench's phase margins at tt, -20 C. There its 4 ns and 3 ns operating-point ramps stopped on 'timestep too small' before the 1 ns ramp succeeded, and signoff voids such a run. Putting a shorter ramp first lost the operating point at fast, or the common-mode crossing at slow, 85 C. Not kept. The design is on the branch vbias-3pf.
+
+Each fix that moves the LO's step away from the mixer's sink moves it onto the quad. The stiffer vbias of attempt 5 is the one that worked in the circuit, and it waits on a TIA testbench that finds its operating point at every corner.
 
 ## Time step
 
