@@ -8,7 +8,7 @@ This is not mended. Five attempts are recorded below, and the miss stands on sig
 
 ## Attempts
 
-Attempts 1 to 4 and the table were scratch runs on the schematic cells with the extracted core, with the testbench's sources and loads. Attempt 5 was drawn, extracted and run by signoff (commit a13dc34, on the branch vbias-3pf). The table's runs had vdig rising from 7 us instead of 5 us.
+Attempts 1 to 4 and the table were scratch runs on the schematic cells with the extracted core, with the testbench's sources and loads. Attempt 5 was drawn, extracted and run by signoff (commit a13dc34, reverted in the next commit). The table's runs had vdig rising from 7 us instead of 5 us.
 
 | Change, ff with best-case passives, 1.89 V, -20 C | xqcas | LO followers | quad | largest HBT |
 |---|---|---|---|---|
