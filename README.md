@@ -200,7 +200,8 @@ cell changes.
   0 V the other draws only leakage, under 1 uA from vcc and a few nanoamperes through the
   vdig pin, and the receiver stays in standby.
 - At ff, 1.89 V and -20 C, vdig arriving after vcc with pd low puts 1.52 V on the mixer's
-  sink cascode at the enable that follows (signoff/pending).
+  sink cascode at the enable that follows (run X7, schematic blocks with the extracted
+  core; signoff/pending).
 - The five vcc pins are tied together outside the block and decoupled there. Ripple on
   vcc must stay under 10 mV peak from 10 kHz to 10 MHz and 5 mV peak from 10 to 20 MHz
   (doc/supply_rejection.md).

@@ -106,7 +106,7 @@ ss_top_cold (ss transistors with worst-case passives and HBT, 1.89 V, -20 C) was
 
 ## Run X7: vcc first, then vdig with pd low
 
-The sequence testbench's third run ramps vcc from 0 V and vdig 5 us later with pd low. It was run at fast_cold with vdig 1.32 V by `signoff sim crossings/crossings.toml sequence --corner fast_cold --at vdig=1.32` on commit 812ddcd (labelled run X7); no other crossing was rerun.
+The sequence testbench's third run ramps vcc from 0 V and vdig 5 us later with pd low. It was run at fast_cold with vdig 1.32 V by `signoff sim crossings/crossings.toml sequence --corner fast_cold --at vdig=1.32` on commit 812ddcd (labelled run X7), with the blocks simulated from their schematics and the mixer core extracted; no other crossing was rerun.
 
 | Corner | Testbench | Figures | Rows | Run |
 |---|---|---|---|---|

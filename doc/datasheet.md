@@ -179,7 +179,8 @@ nominal and over two mismatch samples at tt and fast, and the limit below.
 - vcc and vdig may rise and fall in any order and in either pd state. With either at 0 V
   the block stays in standby and each pin draws only leakage.
 - At ff, 1.89 V and -20 C, vdig arriving after vcc with pd low puts 1.52 V on the mixer's
-  sink cascode at the enable that follows (signoff/pending).
+  sink cascode at the enable that follows (run X7, schematic blocks with the extracted
+  core; signoff/pending).
 - Tie the five vcc pins together outside the block and decouple them there. Keep the
   ripple on vcc under 10 mV peak from 10 kHz to 10 MHz and 5 mV peak from 10 to 20 MHz
   (doc/supply_rejection.md).
